@@ -1,0 +1,39 @@
+# drytrip build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := opamp ptat sense valid_cmp schmitt en_buf
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/drytrip.toml
+BENCH ?= trip
+CORNER ?= tt
+
+.PHONY: all netlist sim main signoff test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored here
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
+	rm -f build/xschem/$*.raw.spice
+
+build/xschem:
+	mkdir -p $@
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+main: netlist
+	signoff sim $(CONFIG) trip --corner tt
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+test: netlist
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* drytrip core
+* Hand-written. opamp, ptat and sense come from their xschem netlists.
+
+.subckt core VDD VSS en enb hys sns ival
+
+* PTAT loop
+xamp VDD VSS en enb b a itail vbp opamp
+xgen VDD VSS en enb vbp a b itail base sns ival ptat
+
+* sense stage
+xsen VDD VSS en enb hys base sns sense
+
+* estimated wire loads
+cw_vbp vbp VSS 40f
+cw_a a VSS 10f
+cw_b b VSS 10f
+cw_base base VSS 10f
+cw_sns sns VSS 10f
+cw_ival ival VSS 20f
+.ends core
