@@ -1,7 +1,7 @@
 # drytrip build
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := opamp ptat sense valid_cmp schmitt en_buf
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/drytrip.toml
 BENCH ?= trip
