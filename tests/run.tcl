@@ -210,11 +210,11 @@ puts "Testing sample.tcl"
 case sample-first-worst {wake 1 settles worst, by undershoot} {
     expect_figures [run_post sample $scratch/sample_first_worst] {
         errors 0 0 settle_pct 8 0.001 settle_at_valid_pct 8 0.001
-        wake1_ot 0 0 wake2_ot 1 0 wake3_ot 1 0 wake4_ot 0 0
+        wake1_ot 0 0 wake2_ot 1 0 wake3_ot 1 0 wake4_ot 0 0 wake5_ot 1 0
     }
 }
 
-case sample-last-worst {wake 4 settles worst, by overshoot} {
+case sample-last-worst {wake 5 settles worst, by overshoot} {
     expect_figures [run_post sample $scratch/sample_last_worst] {
         errors 0 0 settle_pct 8 0.001 settle_at_valid_pct 5 0.001
     }
@@ -255,7 +255,7 @@ foreach {name folder description vdd} {
     sample-none-valid-fails sample_none_valid {no wake with VALID} 1.2
     sample-no-file-fails sample_no_file {no sample3.txt} 1.2
     sample-no-windows-fails sample_no_windows {no sample2.windows} 1.2
-    sample-no-column-fails sample_no_column {no v(irt1) column} 1.2
+    sample-no-column-fails sample_no_column {no irt1 column} 1.2
     sample-text-line-fails sample_text_line {a warning line in the data} 1.2
     sample-empty-fails sample_empty {an empty sample2.txt} 1.2
     sample-bad-expect-fails sample_bad_expect {expect = 2} 1.2

@@ -8,14 +8,14 @@ proc main {} {
     set folder [waveform::environment SIGNOFF_DIR]
 
     # Read every wake first
-    foreach wake {1 2 3 4} {
+    foreach wake {1 2 3 4 5} {
         set table($wake) [waveform::read_table [file join $folder sample$wake.txt]]
         set windows($wake) [waveform::read_settings [file join $folder sample$wake.windows] {t_en t_end expect}]
         set expect [dict get $windows($wake) expect]
         if {$expect != 0 && $expect != 1} {
             error "[file join $folder sample$wake.windows]: expect must be 0 or 1"
         }
-        foreach name {time v(valid) v(ot) v(irt1)} {
+        foreach name {time v(valid) v(ot) irt1} {
             waveform::column $table($wake) $name
         }
     }
@@ -24,14 +24,14 @@ proc main {} {
     set settle {}
     set settle_at_valid {}
     set readings {}
-    foreach wake {1 2 3 4} {
+    foreach wake {1 2 3 4 5} {
         set t_en [dict get $windows($wake) t_en]
         set t_end [dict get $windows($wake) t_end]
         set expect [dict get $windows($wake) expect]
         set time [waveform::column $table($wake) time]
         set valid [waveform::column $table($wake) v(valid)]
         set ot [waveform::column $table($wake) v(ot)]
-        set ptat [waveform::column $table($wake) v(irt1)]
+        set ptat [waveform::column $table($wake) irt1]
 
         # Find the last rise of VALID
         # A wake without one, or too late to read, counts as an error and gives no other figure.
@@ -60,7 +60,7 @@ proc main {} {
         # Compare the PTAT current with its settled value
         set settled [waveform::average $time $ptat [expr {$t_end - 2e-6}] $t_end]
         if {$settled <= 0} {
-            error "wake $wake: settled v(irt1) is $settled V"
+            error "wake $wake: settled irt1 is $settled V"
         }
         set high [waveform::maximum $time $ptat $validated $read_time]
         set low [waveform::minimum $time $ptat $validated $read_time]

@@ -134,7 +134,7 @@ proc cases::wake {folder args} {
 }
 
 # Write one wake of the sample bench
-# VALID crosses half the supply at 9.5 us and OT is read at 10.5 us. v(irt1)
+# VALID crosses half the supply at 9.5 us and OT is read at 10.5 us. irt1
 # settles to 0.1 V, is off by the fraction at_valid at VALID and by peak 0.5 us
 # later, and spikes by 20% after the read.
 proc cases::sample_wake {folder index args} {
@@ -163,11 +163,11 @@ proc cases::sample_wake {folder index args} {
         11200 $settled 17999 $settled 18000 [expr {$settled * 0.98}] 20000 [expr {$settled * 1.02}]]
 
     table [file join $folder sample$index.txt] {10 20000} [dict create \
-        v(en_pin) [list 0 0 2000 0 2050 $vdd] v(valid) $valid_points v(ot) $ot v(irt1) $ptat]
+        v(en_pin) [list 0 0 2000 0 2050 $vdd] v(valid) $valid_points v(ot) $ot irt1 $ptat]
     settings [file join $folder sample$index.windows] [list t_en 2e-06 t_end 2e-05 expect $expect]
 }
 
-# Write four wakes, one option list each
+# Write the wakes, one option list each
 proc cases::sample {folder wakes} {
     file mkdir $folder
     set index 0
@@ -184,6 +184,7 @@ proc cases::all {folder} {
         {expect 1 reads 1 at_valid -0.01 peak 0.01}
         {expect 1 reads 1 at_valid -0.01 peak 0.01}
         {expect 0 reads 0 at_valid -0.01 peak 0.01}
+        {expect 1 reads 1 at_valid -0.01 peak 0.01}
     }
 
     wake [file join $folder wake_ot_higher] ot_peak 0.45 valid_peak 0.30
@@ -216,7 +217,7 @@ proc cases::all {folder} {
     }
 
     sample [file join $folder sample_first_worst] [lreplace $good 0 0 {expect 0 reads 0 at_valid -0.08 peak 0.05}]
-    sample [file join $folder sample_last_worst] [lreplace $good 3 3 {expect 0 reads 0 at_valid -0.05 peak 0.08}]
+    sample [file join $folder sample_last_worst] [lreplace $good 4 4 {expect 1 reads 1 at_valid -0.05 peak 0.08}]
     sample [file join $folder sample_split_worst] [lreplace $good 1 2 \
         {expect 1 reads 1 at_valid -0.06 peak 0.01} {expect 1 reads 1 at_valid -0.01 peak 0.07}]
     sample [file join $folder sample_wrong] [lreplace $good 0 1 \
@@ -224,7 +225,7 @@ proc cases::all {folder} {
     sample [file join $folder sample_false_valid] [lreplace $good 1 1 {expect 1 reads 1 at_valid -0.01 peak 0.01 valid false}]
     sample [file join $folder sample_no_valid] [lreplace $good 2 2 {expect 1 reads 1 at_valid -0.2 peak 0.3 valid never}]
     sample [file join $folder sample_late_valid] [lreplace $good 3 3 {expect 0 reads 0 valid late}]
-    sample [file join $folder sample_none_valid] [lrepeat 4 {valid never}]
+    sample [file join $folder sample_none_valid] [lrepeat 5 {valid never}]
 
     foreach name {
         sample_no_file sample_no_windows sample_no_column sample_text_line
@@ -234,7 +235,7 @@ proc cases::all {folder} {
     }
     file delete [file join $folder sample_no_file sample3.txt]
     file delete [file join $folder sample_no_windows sample2.windows]
-    drop_column [file join $folder sample_no_column sample4.txt] v(irt1)
+    drop_column [file join $folder sample_no_column sample4.txt] irt1
     append_line [file join $folder sample_text_line sample1.txt] "Warning: no convergence"
     close [open [file join $folder sample_empty sample2.txt] w]
     settings [file join $folder sample_bad_expect sample1.windows] {t_en 2e-06 t_end 2e-05 expect 2}

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below names the
+failing case, its severity, the fix that went into the design, and the test or
+run that covers it. A finding whose part is not built yet says so, and its
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sampled once a millisecond, a wake starts from power-down in the
+       rising-trip state, so OT reads low at 100 C after it was latched high
+       at 112 C and the hysteresis is lost.
+     - Serious
+     - Input OT_PREV sets the hysteresis switch while EN is low and until
+       VALID is high.
+     - Sample bench, wakes 3 and 4 (106 C and 74 C with OT_PREV high), rows
+       ``function_tt`` and ``function``.
+   * - R2
+     - An overshoot of I at wake fires Qs at 98 C and the switch opens, so OT
+       stays high. At the slow corner I is still short 1 us after VALID.
+     - Serious
+     - OT and hys are held until VALID. VALID follows the comparator through
+       a delay longer than the slowest settling to 1%.
+     - Sample bench at every corner, with the error of I from the VALID edge
+       to the read (row ``settling``).
+   * - R3
+     - A loop opened at vbp with a large inductor loads the op-amp with about
+       20 fF instead of the 1.5 pF mirror gate line, so the margin reads
+       near 90 deg whatever it is.
+     - Serious
+     - Return ratio at vbp by double injection, with opamp, ptat and sense as
+       separate instances.
+     - Loop bench, row ``loop_stability``.
+   * - R4
+     - The sequencer latches OT 0.1 us to 0.3 us after VALID at 10 MHz, with
+       OT unsynchronised.
+     - Serious
+     - Wait ceil(1 us x f_clk) + 1 clocks after the synchronised VALID and
+       synchronise OT. The model holds OT unknown until 1 us after VALID.
+     - Not covered yet. The sequencer and the model are not built, and stand
+       in ``signoff/pending``.
+   * - R5
+     - ival floats in power-down, so VALID pulses high at the EN edge with I
+       near zero.
+     - Serious
+     - ival and the comparator output are clamped low while EN is low.
+     - Wake bench at the fast corner, row ``quiet_until_valid`` (VALID is
+       timed at its last rising crossing).
+   * - R6
+     - The start-up fights the power-down clamp of vbp and draws about 1 uA
+       at ff, 1.32 V, 125 C.
+     - Serious
+     - The start-up is gated by en and its sense node is clamped.
+     - Wake bench at the fast corner, row ``idd_pd``.
+   * - R7
+     - With Q1 as one instance and Q2 as eight, the kit's per-instance npn
+       mismatch gives a trip sigma of about 9.7 C.
+     - Serious
+     - Q1 of 16 unit instances, Q2 of 128 and Qs of four.
+     - Trip bench over 30 fixed-seed samples, rows ``trip_rise_mismatch``
+       and ``trip_sigma``.
+   * - R8
+     - The hysteresis was sized on a VBE slope of 1.8 mV/C instead of the
+       kit's 1.48 mV/C and lands 1.3 C above the floor.
+     - Minor
+     - R_T2L sized for 20 C (nine units under 63).
+     - Trip bench at every corner, row ``hysteresis``.
+   * - R9
+     - The trip sensitivities were low, so the supply shift budget was
+       short.
+     - Minor
+     - Budgets reworked with 0.36 C/mV and 1.8 C per percent of I.
+     - Line bench, row ``supply_shift``.
+   * - R10
+     - An rhigh reference against a PTAT current on rppd spreads by 1.7 to
+       2.6 times over the corners, wider than the VALID threshold window.
+     - Minor
+     - The comparator reference is on rppd, and the window is 10% to 70%.
+     - Sample bench at every corner, settling error at VALID
+       (``sample.settle_at_valid_pct``).
+   * - S1
+     - The VALID delay capacitor is not reset in power-down, so an enable
+       100 ns after the last one gives VALID at once with I near zero, and
+       a real alarm at 130 C can be read low.
+     - Serious
+     - A switch resets the delay capacitor while EN is low. The sequencer
+       must keep EN low for at least the reset time (not built yet).
+     - Sample bench, wake 5 (a second enable 100 ns after the first ends,
+       at 122 C), rows ``function`` and ``settling``.
+   * - S2
+     - No row holds the 1% settling that VALID promises, so a VALID that
+       comes early at one corner moves the sampled trip by about 10 C while
+       every row passes.
+     - Serious
+     - Project row ``settling``: the error of I from the VALID edge until OT
+       is read, at most 1% at every corner.
+     - Sample bench, row ``settling``.
