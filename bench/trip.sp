@@ -2,6 +2,10 @@
 .include spice/drytrip.spice
 .include bench/harness.sp
 
+* The cold operating point fails with ngspice's first direct Newton step, so the sweep starts
+* from gmin stepping, and 1 pS to ground at each node keeps the dc sweep from stalling.
+.option noopiter rshunt=1e12
+
 vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
 votp otp_src 0 0
@@ -18,6 +22,6 @@ meas dc valid_min min v(valid)
 dc temp 140 -40 -0.25
 meas dc fall_c when v(ot)=v(half) fall=1
 
-let hysteresis = rise_c - fall_c
+let hysteresis = dc1.rise_c - dc2.fall_c
 echo "hysteresis_c = $&hysteresis"
 .endc
