@@ -1,0 +1,81 @@
+* PTAT loop return ratio
+
+.include build/xschem/opamp.spice
+.include build/xschem/ptat.spice
+
+vdd VDD 0 {vdd}
+
+* enable from standard cells
+ven_in en_in 0 {vdd}
+xinv1 enb en_in VDD 0 sg13g2_inv_1
+xinv2 en enb VDD 0 sg13g2_inv_1
+
+* loop broken at vbp, both sides keep their loads
+xamp VDD 0 en enb b a itail vbp_amp opamp
+vinj vbp vbp_amp dc 0 ac 0
+iinj 0 vbp_amp dc 0 ac 0
+xgen VDD 0 en enb vbp a b itail base sns ival ptat
+
+* stand-ins for the sense stage (R_T2 of about 700 kohm) and the valid comparator input
+xrbase base 0 0 rppd w=0.5e-6 l=1340e-6 m=1 b=0
+xrival ival 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
+
+* estimated wire loads, as in the core
+cw_vbp vbp 0 40f
+cw_a a 0 10f
+cw_b b 0 10f
+cw_base base 0 10f
+cw_sns sns 0 10f
+cw_ival ival 0 20f
+
+* thermal voltage at the run temperature, read only by the checks below
+bvt vt 0 v=8.617333e-5*(temper+273.15)
+rvt vt 0 1meg
+
+.save v(a) v(b) v(vbp) v(vbp_amp) v(xgen.q2) v(vt) i(vinj) i(vdd)
+
+.control
+echo loop: operating point
+op
+let share = 100*(v(b)-v(xgen.q2))/(v(vt)*ln(8))
+echo loop: V(R_T1) is $&share % of VT ln 8
+if share < 50
+  echo error: the operating point is not the running state, so no return ratio is taken
+  quit 1
+end
+
+echo loop: voltage injection
+alter vinj acmag=1
+ac dec 20 1 100meg
+let v_driver = v(vbp_amp)
+let v_load = v(vbp)
+
+echo loop: current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 100meg
+let i_load = -i(vinj)
+let i_driver = i_load - 1
+
+* combine both injections (Tian)
+let t_voltage = -ac1.v_driver/ac1.v_load
+let t_current = -i_driver/i_load
+let loop_ratio = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+let loop_db = db(loop_ratio)
+let loop_deg = 180*cph(loop_ratio)/pi
+
+if loop_db[0] <= 0
+  echo error: return ratio below unity at 1 Hz, no crossover
+  quit 1
+end
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg at=ugf
+let pm_deg = 180 + phase_at_ugf
+let ugf_khz = ugf/1e3
+let gain_db = loop_db[0]
+print pm_deg
+print ugf_khz
+print gain_db
+.endc
+
+.end
