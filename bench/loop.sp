@@ -2,22 +2,24 @@
 
 .include build/xschem/opamp.spice
 .include build/xschem/ptat.spice
+.include build/xschem/sense.spice
 
 vdd VDD 0 {vdd}
 
-* enable from standard cells
+* enable and hysteresis from standard cells
 ven_in en_in 0 {vdd}
 xinv1 enb en_in VDD 0 sg13g2_inv_1
 xinv2 en enb VDD 0 sg13g2_inv_1
+xtie hys VDD 0 sg13g2_tiehi
 
 * loop broken at vbp, both sides keep their loads
 xamp VDD 0 en enb b a itail vbp_amp opamp
 vinj vbp vbp_amp dc 0 ac 0
 iinj 0 vbp_amp dc 0 ac 0
 xgen VDD 0 en enb vbp a b itail base sns ival ptat
+xsen VDD 0 en enb hys base sns sense
 
-* stand-ins for the sense stage (R_T2 of about 700 kohm) and the valid comparator input
-xrbase base 0 0 rppd w=0.5e-6 l=1340e-6 m=1 b=0
+* stand-in for the valid comparator input
 xrival ival 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
 
 * estimated wire loads, as in the core
@@ -28,19 +30,29 @@ cw_base base 0 10f
 cw_sns sns 0 10f
 cw_ival ival 0 20f
 
+* Start Newton near the running state with the start-up released. Without it the
+* slow corner falls back on the transient op, whose solution leaves the start-up
+* half on and moves with its time step, so the return ratio is not repeatable.
+.nodeset v(vbp)={vdd-0.67} v(vbp_amp)={vdd-0.67} v(xgen.start)=0
+
 * thermal voltage at the run temperature, read only by the checks below
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 rvt vt 0 1meg
 
-.save v(a) v(b) v(vbp) v(vbp_amp) v(xgen.q2) v(vt) i(vinj) i(vdd)
+.save v(a) v(b) v(vbp) v(vbp_amp) v(xgen.q2) v(xgen.start) v(vt) i(vinj) i(vdd)
 
 .control
 echo loop: operating point
 op
 let share = 100*(v(b)-v(xgen.q2))/(v(vt)*ln(8))
 echo loop: V(R_T1) is $&share % of VT ln 8
+let start = v(xgen.start)
 if share < 50
   echo error: the operating point is not the running state, so no return ratio is taken
+  quit 1
+end
+if start > 0.2
+  echo error: the start-up is still on at the operating point
   quit 1
 end
 
