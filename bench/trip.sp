@@ -2,9 +2,9 @@
 .include spice/drytrip.spice
 .include bench/harness.sp
 
-* The cold operating point fails with ngspice's first direct Newton step, so the sweep starts
-* from gmin stepping, and 1 pS to ground at each node keeps the dc sweep from stalling.
-.option noopiter rshunt=1e12
+* Add 1 pS from each node to ground, which keeps the dc sweep from stalling at
+* the temperature extremes. It leaks 1.3 pA at most, far below any branch current.
+.option rshunt=1e12
 
 vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -13,12 +13,16 @@ votp otp_src 0 0
 .control
 save v(ot) v(half) v(valid)
 
-* sweep up from the cold state
+* Solve the first point of each sweep by a 50 us transient with a 10 us supply ramp,
+* because gmin and source stepping stall at the temperature extremes.
+optran 0 0 0 20n 50u 10u
+
+* sweep up from the cold state through the rising trip
 dc temp -40 140 0.25
 meas dc rise_c when v(ot)=v(half) rise=1
 meas dc valid_min min v(valid)
 
-* sweep down from the hot state
+* sweep down from the hot state through the falling trip
 dc temp 140 -40 -0.25
 meas dc fall_c when v(ot)=v(half) fall=1
 

@@ -61,7 +61,7 @@ C {lab_pin.sym} 1420 30 0 1 {name=l3 lab=vbp}
 C {lab_pin.sym} 1420 0 0 1 {name=l4 lab=VDD}
 T {power-down clamp} 1360 60 0 0 0.2 0.2 {}
 T {core pair} -20 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 370 0 1 {name=l5 lab=a}
 C {lab_pin.sym} -20 400 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 430 0 1 {name=l7 lab=VSS}
@@ -71,7 +71,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CA model=cap_cmim w=20e-6 l=20e-6 m
 C {lab_pin.sym} 200 370 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 200 430 0 1 {name=l10 lab=VSS}
 T {slows the positive path through A} 160 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 420 570 0 1 {name=l11 lab=q2}
 C {lab_pin.sym} 380 600 0 0 {name=l12 lab=q2}
 C {lab_pin.sym} 420 630 0 1 {name=l13 lab=VSS}

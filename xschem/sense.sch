@@ -12,10 +12,10 @@ C {ipin.sym} 0 -210 0 0 {name=p4 lab=enb}
 C {ipin.sym} 0 -180 0 0 {name=p5 lab=hys}
 C {iopin.sym} 0 -150 0 0 {name=p6 lab=base}
 C {iopin.sym} 0 -120 0 0 {name=p7 lab=sns}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RH[62:0] w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=base,h[61:0]}
-C {lab_pin.sym} 200 30 0 1 {name=l2 lab=h[61:0],mid}
-T {R_T2H, 63 units as R_T1, rising trip near 110 C} 230 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RH[60:0] w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=base,h[59:0]}
+C {lab_pin.sym} 200 30 0 1 {name=l2 lab=h[59:0],mid}
+T {R_T2H, 61 units as R_T1, rising trip near 110 C} 230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RL[8:0] w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 1 {name=l3 lab=mid,k[7:0]}
 C {lab_pin.sym} 200 230 0 1 {name=l4 lab=k[7:0],VSS}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l6 lab=hys}
 C {lab_pin.sym} 620 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l8 lab=VSS}
 T {on-resistance under 1% of R_T2L, L=0.5u for low leakage hot} 650 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QS[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QS[3:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=sns}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=base}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
