@@ -13,8 +13,8 @@ votp otp_src 0 0
 .control
 save v(ot) v(half) v(valid)
 
-* Solve the first point of each sweep by a 50 us transient with a 10 us supply ramp,
-* because gmin and source stepping stall at the temperature extremes.
+* Solve the cold first point by a 50 us transient with a 10 us supply ramp,
+* because gmin and source stepping stall there.
 optran 0 0 0 20n 50u 10u
 
 * sweep up from the cold state through the rising trip
@@ -23,6 +23,8 @@ meas dc rise_c when v(ot)=v(half) rise=1
 meas dc valid_min min v(valid)
 
 * sweep down from the hot state through the falling trip
+* The hot first point converges with ngspice's default ladder, and not with the ramp.
+optran 1 1 1 100n 10u 0
 dc temp 140 -40 -0.25
 meas dc fall_c when v(ot)=v(half) fall=1
 
