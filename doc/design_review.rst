@@ -104,3 +104,23 @@ part stands in ``signoff/pending``.
      - Project row ``settling``: the error of I from the VALID edge until OT
        is read, at most 1% at every corner.
      - Sample bench, row ``settling``.
+
+Raised without a failing case
+-----------------------------
+
+The review also raised five points without a case. They were looked at as
+follows.
+
+* Convergence of the temperature sweeps through the trip. The sweeps follow
+  each branch through the fold at the typical corner. Their first points at
+  the temperature extremes needed help, which is described in the design
+  failure notes, and the rising sweep at the fast corner is still open.
+* HBT self-heating at zero current and at -40 C. The kit's self-heating
+  network returned NaN there. It is switched off on every npn unit, which
+  dissipates below 1 uW.
+* The op-amp's input common mode at the fast corner. The start-up bench
+  settles to 104.7% of VT ln 8 at the fast corner, so the NMOS pair works
+  with node A near its lowest level. The loop bench does not converge there
+  yet and stands in ``signoff/pending``.
+* A sample request while the sequencer is busy, and the sequencer's reset.
+  The sequencer is not built yet.
