@@ -31,7 +31,22 @@ A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/drytrip.toml` on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. Rows that could not be measured stand in `signoff/pending` with their reason.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| function_tt, wrong OT readings | 0 | 0 | tt |
+| function, wrong OT readings (five wakes) | 0 | 0 | tt, slow, fast |
+| settling, error of I from VALID to the OT read | at most 1% | 0.29% | all three corners |
+| valid_time, EN edge to VALID | at most 20 us | 15.7 us | fast |
+| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.9% | fast |
+| idd_on, enabled supply current | at most 7 uA | 3.30 uA | tt |
+| idd_pd, power-down supply current | at most 300 nA | 125 nA | fast |
+| loop_stability, phase margin | at least 45 deg | 57.5 deg | fast |
+| startup, V(R_T1) against VT ln 8 | 90% to 110% | 104.7% | fast |
+| trip_rise, trip_rise_mismatch, hysteresis, supply_shift | see the specification | not measured | |
+
+Note that quiet_until_valid counts VALID's own rising edge up to its last sample below half the supply, so its value lies just under 50% on a clean wake. A false pulse of VALID or an early OT would read above it. The temperature sweeps of the trip and line benches do not yet converge at their first operating points, which is the main open item of the design.
 
 ## Running it
 
