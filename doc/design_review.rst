@@ -67,19 +67,22 @@ part stands in ``signoff/pending``.
      - Serious
      - Q1 of 16 unit instances, Q2 of 128 and Qs of four.
      - Trip bench over 30 fixed-seed samples, rows ``trip_rise_mismatch``
-       and ``trip_sigma``.
+       and ``trip_sigma``. Not measured yet, because 22 of the 30 sweeps
+       fail their first operating point (listed in ``signoff/pending``).
    * - R8
      - The hysteresis was sized on a VBE slope of 1.8 mV/C instead of the
        kit's 1.48 mV/C and lands 1.3 C above the floor.
      - Minor
      - R_T2L sized for 20 C (nine units under 63).
-     - Trip bench at every corner, row ``hysteresis``.
+     - Trip bench at every corner, row ``hysteresis``. Not measured yet, for
+       the same convergence failure.
    * - R9
      - The trip sensitivities were low, so the supply shift budget was
        short.
      - Minor
      - Budgets reworked with 0.36 C/mV and 1.8 C per percent of I.
-     - Line bench, row ``supply_shift``.
+     - Line bench, row ``supply_shift``. Not measured yet, for the same
+       convergence failure.
    * - R10
      - An rhigh reference against a PTAT current on rppd spreads by 1.7 to
        2.6 times over the corners, wider than the VALID threshold window.

@@ -36,8 +36,8 @@ Every figure below is from one `signoff run signoff/drytrip.toml` on the schemat
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | function_tt, wrong OT readings | 0 | 0 | tt |
-| function, wrong OT readings (five wakes) | 0 | 0 | tt, slow, fast |
-| settling, error of I from VALID to the OT read | at most 1% | 0.29% | all three corners |
+| function, wrong OT readings (five wakes) | 0 | 0 | 0 at every corner |
+| settling, error of I from VALID to the OT read | at most 1% | 0.29% | fast |
 | valid_time, EN edge to VALID | at most 20 us | 15.7 us | fast |
 | quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.9% | fast |
 | idd_on, enabled supply current | at most 7 uA | 3.30 uA | tt |
