@@ -73,7 +73,7 @@ part stands in ``signoff/pending``.
      - The hysteresis was sized on a VBE slope of 1.8 mV/C instead of the
        kit's 1.48 mV/C and lands 1.3 C above the floor.
      - Minor
-     - R_T2L sized for 20 C (nine units under 63).
+     - R_T2L sized for 20 C (nine units under 61).
      - Trip bench at every corner, row ``hysteresis``. Not measured yet, for
        the same convergence failure.
    * - R9
