@@ -114,16 +114,16 @@ Raised without a failing case
 The review also raised five points without a case. They were looked at as
 follows.
 
-* Convergence of the temperature sweeps through the trip. The sweeps follow
-  each branch through the fold at the typical corner. Their first points at
-  the temperature extremes needed help, which is described in the design
-  failure notes, and the rising sweep at the fast corner is still open.
+* Convergence of the temperature sweeps through the trip. This is a real
+  problem. The first operating points of the sweeps at the temperature
+  extremes do not converge at every corner, as the design failure notes
+  describe, and the trip rows are still open.
 * HBT self-heating at zero current and at -40 C. The kit's self-heating
   network returned NaN there. It is switched off on every npn unit, which
   dissipates below 1 uW.
 * The op-amp's input common mode at the fast corner. The start-up bench
-  settles to 104.7% of VT ln 8 at the fast corner, so the NMOS pair works
-  with node A near its lowest level. The loop bench does not converge there
-  yet and stands in ``signoff/pending``.
+  settles to 104.7% of VT ln 8 at the fast corner, and the loop bench gives
+  a phase margin of 57.5 deg there, so the NMOS pair works with node A near
+  its lowest level.
 * A sample request while the sequencer is busy, and the sequencer's reset.
   The sequencer is not built yet.

@@ -33,9 +33,10 @@ NaN at zero current. Self-heating is switched off on every npn unit
 (``selft=0``), since a unit dissipates below 1 uW and heats itself by about a
 millikelvin. The cold sweep solves its first point by a 50 us transient with a
 10 us supply ramp (``optran``), the hot sweep by ngspice's default ladder, and
-1 pS from each node to ground (``rshunt``) keeps the sweeps moving. The rising
-sweep at the fast corner still fails at -40 C and stands in
-``signoff/pending``.
+1 pS from each node to ground (``rshunt``) keeps the sweeps moving. This was
+not enough. In the sign-off run the rising sweep still fails at -40 C at the
+typical and fast corners and at 124 C at the slow corner, and 22 of the 30
+mismatch samples fail, so the trip rows stand in ``signoff/pending``.
 
 Early VALID with a ringing start-up
 -----------------------------------
@@ -45,8 +46,8 @@ final value twice during the start-up at 74 C. The comparator tripped on the
 first overshoot, so the delay ran out while I was still 9% low, and the
 settling error at the OT read was 9.2% against the 1% of the ``settling``
 row. The start-up pull-down on vbp was made weaker, and node A is lifted by its
-own follower, so the loop no longer rings. The error at the read is 0.33% at
-the typical corner.
+own follower, so the loop no longer rings. In the sign-off run the error at
+the read is at most 0.29% over the three corners.
 
 Rising trip too high after the generator closed
 -----------------------------------------------
