@@ -16,7 +16,8 @@ xrival_r ival_sense_r 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
 
 * case 2: supply up with EN low, then an EN edge
 vdd_edge vdd_e 0 pwl 0 0 10u {vdd}
-ven_e en_in_e 0 pwl 0 0 {tedge} 0 {tedge+20n} {vdd}
+ven_e en_src_e 0 pwl 0 0 {tedge} 0 {tedge+20n} {vdd}
+ren_e en_src_e en_in_e 1k
 xinv_e1 enb_e en_in_e vdd_e 0 sg13g2_inv_1
 xinv_e2 en_e enb_e vdd_e 0 sg13g2_inv_1
 xtie_e hys_e vdd_e 0 sg13g2_tiehi

@@ -14,7 +14,7 @@ ENABLE, and the buffered nets of ``drytrip`` are en_int and enb_int.
 Schmitt input leakage in power-down
 -----------------------------------
 
-The first Schmitt sizing drew 47 nA through each input at the fast corner
+In a block transient of the power-down state, the first Schmitt sizing drew 47 nA through each input at the fast corner
 (1.32 V, 125 C) in power-down, because both inputs sit at VDD there and a
 thin-oxide NMOS with its gate high leaks about 6 nA per square micrometre.
 Two such inputs alone took a third of the power-down limit. The NMOS input
@@ -41,7 +41,8 @@ mismatch samples fail, so the trip rows stand in ``signoff/pending``.
 Early VALID with a ringing start-up
 -----------------------------------
 
-With the first start-up branch, the PTAT current overshot to about twice its
+In ``signoff sim signoff/drytrip.toml sample --corner tt`` with the first
+start-up branch, the PTAT current overshot to about twice its
 final value twice during the start-up at 74 C. The comparator tripped on the
 first overshoot, so the delay ran out while I was still 9% low, and the
 settling error at the OT read was 9.2% against the 1% of the ``settling``
@@ -52,8 +53,9 @@ the read is at most 0.29% over the three corners.
 Rising trip too high after the generator closed
 -----------------------------------------------
 
-With the first generator, R_T2H of 63 units placed the rising trip at 114 C at
-the typical corner and near 123 C at the slow corner, above the 120 C limit.
+In the trip bench run by ``signoff sim`` with the first generator, R_T2H of 63
+units placed the rising trip at 114 C at the typical corner and near 123 C at
+the slow corner, above the 120 C limit.
 The ratio was set on an ideal PTAT source, whose I was about 2% below the
 closed loop's. R_T2H was trimmed to 61 units, which lowers the trip by about
 4.7 C.
