@@ -27,7 +27,7 @@ sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 main: netlist
-	signoff sim $(CONFIG) trip --corner tt
+	signoff sim $(CONFIG) trip --corner tt --samples 0
 
 signoff: netlist
 	signoff run $(CONFIG)

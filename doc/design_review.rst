@@ -67,22 +67,19 @@ part stands in ``signoff/pending``.
      - Serious
      - Q1 of 16 unit instances, Q2 of 128 and Qs of four.
      - Trip bench over 30 fixed-seed samples, rows ``trip_rise_mismatch``
-       and ``trip_sigma``. Not measured yet, because 22 of the 30 sweeps
-       fail their first operating point (listed in ``signoff/pending``).
+       and ``trip_sigma``.
    * - R8
      - The hysteresis was sized on a VBE slope of 1.8 mV/C instead of the
        kit's 1.48 mV/C and lands 1.3 C above the floor.
      - Minor
      - R_T2L sized for 20 C (nine units under 61).
-     - Trip bench at every corner, row ``hysteresis``. Not measured yet, for
-       the same convergence failure.
+     - Trip bench at every corner, row ``hysteresis``.
    * - R9
      - The trip sensitivities were low, so the supply shift budget was
        short.
      - Minor
      - Budgets reworked with 0.36 C/mV and 1.8 C per percent of I.
-     - Line bench, row ``supply_shift``. Not measured yet, for the same
-       convergence failure.
+     - Line bench, row ``supply_shift``.
    * - R10
      - An rhigh reference against a PTAT current on rppd spreads by 1.7 to
        2.6 times over the corners, wider than the VALID threshold window.
@@ -114,10 +111,13 @@ Raised without a failing case
 The review also raised five points without a case. They were looked at as
 follows.
 
-* Convergence of the temperature sweeps through the trip. This is a real
-  problem. The first operating points of the sweeps at the temperature
-  extremes do not converge at every corner, as the design failure notes
-  describe, and the trip rows are still open.
+* Convergence of the temperature sweeps through the trip. This was a real
+  problem. The first operating point of a sweep solved from scratch failed at
+  -40 C, while the sweeps themselves pass through the fold at each trip
+  without trouble. Each sweep now starts from the state that a wake-up
+  transient leaves at its first temperature. Starting the sweeps that way
+  exposed a start-up limit cycle at -40 C in 4 of 30 mismatch samples, which
+  was fixed in the start-up, as the design failure notes describe.
 * HBT self-heating at zero current and at -40 C. The kit's self-heating
   network returned NaN there. It is switched off on every npn unit, which
   dissipates below 1 uW.

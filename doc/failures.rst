@@ -24,19 +24,59 @@ input now leaks 9.5 nA.
 Operating points at the temperature extremes
 --------------------------------------------
 
-The trip and line sweeps stopped at their first point. An operating point
-solved from scratch at -40 C or 140 C failed in gmin stepping, source stepping
-and the transient fallback, with the trouble reported in one of the Q1 units,
-while the same circuit converged at -30 C and a sweep continued from there
-down to -40 C without trouble. The npn13G2 self-heating network also returned
-NaN at zero current. Self-heating is switched off on every npn unit
+The first trip and line decks ran ``.dc temp`` from an operating point solved
+from scratch. At -40 C that point failed in gmin stepping, source stepping and
+the transient fallback at the typical and fast corners, with the trouble
+reported in one of the Q1 units, and 22 of the 30 mismatch samples failed.
+The core alone converged at -40 C when it was given nodesets from its own
+solution at -35 C, so the trouble was the starting guess, not the circuit.
+Raising gmin, adding 1 pS from each node to ground, an ``optran`` supply ramp
+and a nested supply sweep did not help. The npn13G2 self-heating network also
+returned NaN at zero current, so self-heating is switched off on every npn unit
 (``selft=0``), since a unit dissipates below 1 uW and heats itself by about a
-millikelvin. The cold sweep solves its first point by a 50 us transient with a
-10 us supply ramp (``optran``), the hot sweep by ngspice's default ladder, and
-1 pS from each node to ground (``rshunt``) keeps the sweeps moving. This was
-not enough. In the sign-off run the rising sweep still fails at -40 C at the
-typical and fast corners and at 124 C at the slow corner, and 22 of the 30
-mismatch samples fail, so the trip rows stand in ``signoff/pending``.
+millikelvin.
+
+The sweeps now run as a command bench (``bench/sweep.tcl``). It first wakes
+the macro by a transient from power-down at the first temperature of each
+sweep, writes the node voltages at the end of that wake, and hands them to the
+sweep deck as nodesets. Each sweep therefore starts from the live state of a
+real wake. A run fails when VALID is low at the end of a wake or anywhere in
+a sweep, so OT is never read from a wrong state. That check found the next
+failure.
+
+Start-up limit cycle at -40 C
+-----------------------------
+
+The first sweeps from a woken state failed in 4 of the 30 mismatch samples of
+``signoff sim signoff/drytrip.toml trip --corner tt``, because VALID was low at
+the start of the cold sweep. A transient of one of them showed the generator
+in a limit cycle near 2 MHz at -40 C. vbp swung between 0.43 V and 0.99 V, A
+and B were up to 60 mV apart, and VALID still rose during the cycle. While the
+start-up pulled vbp down, I overshot, B rose above A and the op-amp drove its
+output hard the other way. When the start-up let go, vbp jumped to near VDD,
+I fell below the start-up's release point, and the start-up pulled again.
+
+The start-up pull-down MST was made weaker (L from 2 um to 4 um), so the kick
+no longer winds up the op-amp. In a wake at -40 C of each of the 30 samples
+and the nominal circuit, vbp then settled to within 15 nV peak to peak over
+the last 10 us, and the slow-corner sample bench and the fast-corner wake
+bench still passed.
+
+Three other changes were tried first, each on the same 31 wakes at -40 C and
+the slow-corner sample and fast-corner wake benches:
+
+* Doubling the start-up's sense device MNC, so that it lets go at half the
+  current, removed the cycle at -40 C. At the slow corner near 100 C the
+  start-up then let go so early that the loop crept up, VALID came too late or
+  never in three of the five wakes, and three readings were wrong.
+* A pull-up of four devices instead of six left the cycle in 9 of the 31
+  wakes.
+* A start-up that senses I with its own PMOS mirror unit and pulls vbp down
+  through a PMOS follower could not take vbp below about 0.72 V at -40 C, and
+  the loop took over 30 us to settle.
+
+Removing the follower MFA that lifts node A, also tried, left every wake at
+-40 C in the cycle, so MFA stays.
 
 Early VALID with a ringing start-up
 -----------------------------------

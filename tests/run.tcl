@@ -6,6 +6,7 @@ namespace import ::tcltest::test
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root bench post waveform.tcl]
+source [file join $root bench sweep.tcl]
 source [file join $root tests cases make_cases.tcl]
 ::tcltest::configure -verbose {pass error}
 
@@ -313,6 +314,101 @@ case wake-ngspice {column names and current sign as ngspice writes them} {
     expect_figures [run_post wake $scratch/wake_ngspice] {
         valid_us 7.3 0.01 early_pct 55 0.01 idd_on_ua 4.2 0.001 idd_pd_na 4200 1
     }
+}
+
+puts "Testing sweep.tcl"
+
+case sweep-nodesets {node voltages become nodesets, values kept as written} {
+    set count [sweep::nodesets $scratch/sweep/cold.ic $scratch/sweep/cold.ns]
+    set channel [open $scratch/sweep/cold.ns r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set expected [list ".nodeset v(vdd)=1.2" ".nodeset v(xdut.xcore.a)=0.6826127" ".nodeset v(xdut.xcore.xgen.rt1_1)=-3.5e-12"]
+    expr {$count == 3 && $lines eq $expected ? "ok" : "$count: $lines"}
+}
+
+foreach {name file description} {
+    sweep-nodesets-unit-fails unit.ic {a value with a unit}
+    sweep-nodesets-empty-fails comments.ic {comments only}
+    sweep-nodesets-missing-fails none.ic {no file}
+} {
+    set body [format {expr {[catch {sweep::nodesets %s %s}] ? "ok" : "no error"}} [list $scratch/sweep/$file] [list $scratch/sweep/out.ns]]
+    case $name "$description must fail" $body
+}
+
+case sweep-results {results read by name} {
+    set values [sweep::results $scratch/sweep/cold.txt {trip_c valid_low}]
+    expr {[dict get $values trip_c] == 110.875 && [dict get $values valid_low] == 1.1999 ? "ok" : $values}
+}
+
+foreach {name file description} {
+    sweep-results-no-value-fails no_trip.txt {a measure that found nothing}
+    sweep-results-word-fails word.txt {a word for a value}
+    sweep-results-missing-fails none.txt {no file}
+} {
+    set body [format {expr {[catch {sweep::results %s {trip_c valid_low}}] ? "ok" : "no error"}} [list $scratch/sweep/$file]]
+    case $name "$description must fail" $body
+}
+
+case sweep-results-absent-name-fails {a name that the deck never echoed must fail} {
+    expr {[catch {sweep::results $scratch/sweep/cold.txt {trip_c fall_c}}] ? "ok" : "no error"}
+}
+
+case sweep-log-clean {gmin stepping notes pass} {
+    expr {[catch {sweep::check_log $scratch/sweep/clean.log} message] ? $message : "ok"}
+}
+
+foreach {name file description} {
+    sweep-log-error-fails error.log {a failed measure}
+    sweep-log-aborted-fails aborted.log {an aborted sweep}
+} {
+    set body [format {expr {[catch {sweep::check_log %s}] ? "ok" : "no error"}} [list $scratch/sweep/$file]]
+    case $name "$description must fail" $body
+}
+
+case sweep-spread {spread of unequal trips in both orders} {
+    set up [sweep::spread {110.5 110.875 111.125}]
+    set down [sweep::spread {111.125 110.875 110.5}]
+    set mixed [sweep::spread {110.875 110.5 111.125}]
+    expr {abs($up - 0.625) < 1e-9 && $up == $down && $up == $mixed ? "ok" : "$up $down $mixed"}
+}
+
+case sweep-spread-one-fails {a spread of one value must fail} {
+    expr {[catch {sweep::spread {110.5}}] ? "ok" : "no error"}
+}
+
+case sweep-ngspice {nodesets from what wrnodev writes} {
+    set folder $scratch/sweep_ngspice
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set channel [open [file join $folder divider.sp] w]
+    puts $channel {divider for wrnodev
+vsup top 0 1.2
+rup top mid 1k
+rdown mid 0 3k
+.control
+op
+wrnodev divider.ic
+.endc
+.end}
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b divider.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        return "ngspice failed: $message"
+    }
+    set count [sweep::nodesets $folder/divider.ic $folder/divider.ns]
+    set channel [open $folder/divider.ns r]
+    set text [read $channel]
+    close $channel
+    if {$count != 2 || ![regexp {\.nodeset v\(mid\)=(\S+)} $text -> mid]} {
+        return "$count: $text"
+    }
+    expr {abs($mid - 0.9) < 1e-9 ? "ok" : "mid = $mid"}
 }
 
 # Report

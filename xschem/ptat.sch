@@ -151,12 +151,12 @@ C {lab_pin.sym} 1420 770 0 1 {name=l19 lab=start}
 C {lab_pin.sym} 1380 800 0 0 {name=l20 lab=enb}
 C {lab_pin.sym} 1420 830 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1420 800 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MST l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MST l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 1 {name=l23 lab=vbp}
 C {lab_pin.sym} 1580 800 0 0 {name=l24 lab=start}
 C {lab_pin.sym} 1620 830 0 1 {name=l25 lab=start_tail}
 C {lab_pin.sym} 1620 800 0 1 {name=l26 lab=VSS}
-T {weak on purpose: a strong pull rings against the Miller cap} 1540 860 0 0 0.2 0.2 {}
+T {weak on purpose: a stronger pull winds up the op-amp into a limit cycle at -40 C} 1540 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l27 lab=start_tail}
 C {lab_pin.sym} 1780 800 0 0 {name=l28 lab=en}

@@ -240,6 +240,31 @@ proc cases::all {folder} {
     close [open [file join $folder sample_empty sample2.txt] w]
     settings [file join $folder sample_bad_expect sample1.windows] {t_en 2e-06 t_end 2e-05 expect 2}
     settings [file join $folder sample_window_missing sample3.windows] {t_en 2e-06 expect 1}
+
+    sweep [file join $folder sweep]
+}
+
+# Write node voltages, results and logs as the sweep decks leave them
+proc cases::sweep {folder} {
+    file mkdir $folder
+    set header "* Intermediate Transient Solution\n* Circuit: * drytrip sweep wake\n* Recorded at simulation time: 4e-05"
+    set nodes ".ic v(vdd) = 1.2\n.ic v(xdut.xcore.a) = 0.6826127\n.ic v(xdut.xcore.xgen.rt1_1) = -3.5e-12"
+    write [file join $folder cold.ic] "$header\n$nodes"
+    write [file join $folder unit.ic] "$header\n$nodes\n.ic v(xdut.ot) = 1.2V"
+    write [file join $folder comments.ic] $header
+    write [file join $folder cold.txt] "trip_c 110.875\nvalid_low 1.1999"
+    write [file join $folder no_trip.txt] "trip_c\nvalid_low 1.1999"
+    write [file join $folder word.txt] "trip_c 110.875\nvalid_low high"
+    write [file join $folder clean.log] "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nrise_c = 1.108750e+02"
+    write [file join $folder error.log] "Error: measure  trip_c  when(WHEN) : out of interval\n meas dc trip_c when v(ot)=v(half) rise=1 failed!"
+    write [file join $folder aborted.log] "doAnalyses: DC:  Timestep too small\n\ndc simulation(s) aborted"
+}
+
+# Write a file from text
+proc cases::write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,244 @@
+# drytrip temperature sweeps
+
+namespace eval sweep {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Turn the node voltages that ngspice's wrnodev wrote into nodesets
+proc sweep::nodesets {ic_file nodeset_file} {
+    variable number
+    if {![file readable $ic_file]} {
+        return -code error "no node voltages in $ic_file"
+    }
+    set channel [open $ic_file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set out {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]
+            || ![regexp $number $value]} {
+            return -code error "unparsed line in $ic_file: $line"
+        }
+        lappend out ".nodeset v($node)=$value"
+    }
+    if {[llength $out] == 0} {
+        return -code error "no node voltages in $ic_file"
+    }
+    set channel [open $nodeset_file w]
+    puts $channel [join $out \n]
+    close $channel
+    return [llength $out]
+}
+
+# Read "name value" lines that a deck echoed, and require every name
+proc sweep::results {file names} {
+    variable number
+    if {![file readable $file]} {
+        return -code error "no results in $file"
+    }
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set values [dict create]
+    foreach line $lines {
+        if {[llength $line] != 2 || ![regexp $number [lindex $line 1]]} {
+            return -code error "unparsed result in $file: $line"
+        }
+        dict set values [lindex $line 0] [lindex $line 1]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            return -code error "no $name in $file"
+        }
+    }
+    return $values
+}
+
+# Fail on any ngspice error in a log
+proc sweep::check_log {log} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error|aborted|interrupted|failed!} $line]} {
+            return -code error "ngspice failed, see $log: [string trim $line]"
+        }
+    }
+}
+
+# Write a deck around the macro and run it in the run folder
+proc sweep::run {name nodeset_file control} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set root [pwd]
+    set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* drytrip sweep $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include $stdcells"
+    puts $channel ".include [file join $root spice drytrip.spice]"
+    puts $channel ".include [file join $root bench harness.sp]"
+    if {$nodeset_file ne ""} {
+        puts $channel ".include $nodeset_file"
+    }
+    puts $channel ""
+    puts $channel "* The dc values hold the macro awake for the sweeps, and the"
+    puts $channel "* transient wakes it from power-down with a real EN edge."
+    puts $channel "vsup vdd 0 dc {vdd} pwl(0 0 2u {vdd})"
+    puts $channel "ven en_src 0 dc {vdd} pwl(0 0 4u 0 4.02u {vdd})"
+    puts $channel "votp otp_src 0 0"
+    puts $channel ""
+    puts $channel ".control"
+    puts $channel $control
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $folder $name.log]
+    puts "running $name"
+    set failed [catch {
+        cd $folder
+        exec ngspice -b $deck > $log 2>@1
+    } message]
+    cd $root
+    if {$failed} {
+        return -code error "ngspice $name: $message"
+    }
+    check_log $log
+}
+
+# Wake the macro at each temperature and keep its state for the sweeps
+proc sweep::wake {name points} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set control ""
+    foreach point $points {
+        lassign $point label temp vdd
+        append control "alterparam vdd=$vdd\nreset\noption temp=$temp\n"
+        append control "save v(valid) v(ot)\ntran 20n 40u\n"
+        append control "let valid_end = v(valid)\[length(v(valid))-1\]\n"
+        append control "let ot_end = v(ot)\[length(v(ot))-1\]\n"
+        append control "echo \"valid_$label \$&valid_end\" >> $name.txt\n"
+        append control "echo \"ot_$label \$&ot_end\" >> $name.txt\n"
+        append control "wrnodev $label.ic\n"
+    }
+    file delete [file join $folder $name.txt]
+    run $name "" $control
+    set names {}
+    foreach point $points {
+        lappend names valid_[lindex $point 0] ot_[lindex $point 0]
+    }
+    set values [results [file join $folder $name.txt] $names]
+
+    # A wake that never reached VALID leaves no live state to sweep from
+    foreach point $points {
+        lassign $point label temp vdd
+        if {[dict get $values valid_$label] < $vdd / 2.0} {
+            return -code error "VALID stayed low in the wake at $temp C and $vdd V"
+        }
+        nodesets [file join $folder $label.ic] [file join $folder $label.ns]
+    }
+    return $values
+}
+
+# Sweep temperature from a woken state and find where OT crosses half supply
+proc sweep::trip {label vdd from to step edge} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set control "alterparam vdd=$vdd\nreset\nsave v(ot) v(half) v(valid)\n"
+    append control "dc temp $from $to $step\n"
+    append control "meas dc trip_c when v(ot)=v(half) $edge=1\n"
+    append control "meas dc valid_low min v(valid)\n"
+    append control "echo \"trip_c \$&trip_c\" > $label.txt\n"
+    append control "echo \"valid_low \$&valid_low\" >> $label.txt\n"
+    file delete [file join $folder $label.txt]
+    run sweep_$label [file join $folder $label.ns] $control
+    set values [results [file join $folder $label.txt] {trip_c valid_low}]
+
+    # OT is only read while VALID is high
+    if {[dict get $values valid_low] < $vdd / 2.0} {
+        return -code error "VALID fell during the $label sweep"
+    }
+    return [dict get $values trip_c]
+}
+
+# Give the distance between the highest and the lowest value
+proc sweep::spread {values} {
+    variable number
+    if {[llength $values] < 2} {
+        return -code error "a spread needs two values, got [llength $values]"
+    }
+    foreach value $values {
+        if {![regexp $number $value]} {
+            return -code error "not a number: $value"
+        }
+    }
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Write the .spiceinit that loads the kit's compiled models
+proc sweep::spiceinit {} {
+    global env
+    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $env(SIGNOFF_DIR) .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $channel "osdi [file join $osdi $model.osdi]"
+    }
+    close $channel
+}
+
+proc sweep::main {bench} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists env($name)]} {
+            return -code error "$name is not set"
+        }
+    }
+    spiceinit
+    set vdd $env(SIGNOFF_VDD)
+    switch -- $bench {
+        trip {
+            wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]
+            set rise [trip cold $vdd -40 140 0.25 rise]
+            set fall [trip hot $vdd 140 -40 -0.25 fall]
+            puts "rise_c = $rise"
+            puts "fall_c = $fall"
+            puts "hysteresis_c = [expr {$rise - $fall}]"
+        }
+        line {
+            # Start at 20 C, since the cold end is covered by the trip bench
+            set points {}
+            foreach {label supply} {v108 1.08 v120 1.2 v132 1.32} {
+                lappend points [list $label 20 $supply]
+            }
+            wake wake $points
+            set trips {}
+            foreach point $points {
+                lassign $point label temp supply
+                set rise [trip $label $supply 20 140 0.25 rise]
+                puts "rise_$label = $rise"
+                lappend trips $rise
+            }
+            puts "shift_c = [spread $trips]"
+        }
+        default {
+            return -code error "unknown sweep $bench"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sweep::main [lindex $argv 0]} message]} {
+        puts stderr "sweep: $message"
+        exit 1
+    }
+}

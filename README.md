@@ -31,22 +31,30 @@ A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/drytrip.toml` on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. Rows that could not be measured stand in `signoff/pending` with their reason.
+Every figure below is from one `signoff run signoff/drytrip.toml` on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. The rows of parts not built yet (the model, the sequencer and its flow) stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
+| trip_rise, rising trip | 100 C to 120 C | 110.9 C to 113.1 C | slow |
+| trip_rise_mismatch, rising trip in 30 samples | 96 C to 124 C | 105.9 C to 116.1 C | sample 7 |
+| trip_sigma (stretch), sigma of the rising trip | at most 3 C | 2.63 C | tt |
+| hysteresis, rising less falling trip | 15 C to 25 C | 20.25 C to 20.75 C | slow |
+| supply_shift, rising trip over 1.08 V to 1.32 V | at most 3 C | 0.25 C | tt |
 | function_tt, wrong OT readings | 0 | 0 | tt |
 | function, wrong OT readings (five wakes) | 0 | 0 | 0 at every corner |
-| settling, error of I from VALID to the OT read | at most 1% | 0.29% | fast |
-| valid_time, EN edge to VALID | at most 20 us | 15.7 us | fast |
-| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.9% | fast |
+| settling, error of I from VALID to the OT read | at most 1% | 0.23% | fast |
+| valid_time, EN edge to VALID | at most 20 us | 14.1 us | fast |
+| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.6% | fast |
 | idd_on, enabled supply current | at most 7 uA | 3.30 uA | tt |
-| idd_pd, power-down supply current | at most 300 nA | 125 nA | fast |
-| loop_stability, phase margin | at least 45 deg | 57.5 deg | fast |
+| idd_pd, power-down supply current | at most 300 nA | 124 nA | fast |
+| loop_stability, phase margin | at least 45 deg | 57.3 deg | fast |
 | startup, V(R_T1) against VT ln 8 | 90% to 110% | 104.7% | fast |
-| trip_rise, trip_rise_mismatch, hysteresis, supply_shift | see the specification | not measured | |
 
-Note that quiet_until_valid counts VALID's own rising edge up to its last sample below half the supply, so its value lies just under 50% on a clean wake. A false pulse of VALID or an early OT would read above it. The temperature sweeps of the trip and line benches do not yet converge at their first operating points, which is the main open item of the design.
+The falling trips of the same run are 90.4 C (tt), 92.4 C (slow) and 90.6 C (fast). The sweeps step by 0.25 C and OT switches within one step, so each trip is known to about 0.13 C, and the supply shift of 0.25 C is one step.
+
+Note that quiet_until_valid counts VALID's own rising edge up to its last sample below half the supply, so its value lies just under 50% on a clean wake. A false pulse of VALID or an early OT would read above it.
+
+The trip and line benches are commands (`bench/sweep.tcl`). Each first wakes the macro from power-down by a transient at the first temperature of its sweep, then sweeps temperature with `.dc temp` from the state that the wake left, given to ngspice as nodesets. An operating point solved from scratch at -40 C does not converge, and the wake also settles which side of the hysteresis each sweep starts on. A run fails when VALID is low at the end of a wake or anywhere in a sweep.
 
 ## Running it
 
@@ -56,7 +64,7 @@ Run the main job, the trip bench at the typical corner, which prints the rising 
 
     make main
 
-Run the project's own tests (the post-processing measurements of the wake and sample benches):
+Run the project's own tests (the post-processing measurements of the wake and sample benches, and the file handling of the sweep command):
 
     make test
 
@@ -71,7 +79,7 @@ Run one bench at one corner while you work on a block, or the whole sign-off:
 |---|---|
 | `xschem/` | Leaf cells: opamp, ptat, sense, valid_cmp, schmitt, en_buf |
 | `spice/` | Hand-written levels above the leaves: core and drytrip |
-| `bench/` | ngspice testbenches, the shared harness and the Tcl post-processing |
+| `bench/` | ngspice testbenches, the shared harness, the sweep command and the Tcl post-processing |
 | `signoff/` | Sign-off configuration, the locked specification rows and the pending list |
 | `tests/` | Tests of the post-processing measurements |
 | `doc/` | Design review table and design failure notes |
