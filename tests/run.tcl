@@ -269,15 +269,28 @@ foreach {name folder description vdd} {
 
 puts "Testing wake.tcl on ngspice output"
 
-# Run a small deck through ngspice
-# The 285.714 kohm load draws 4.2 uA at 1.2 V through vmacro in both windows.
-proc ngspice_wake {folder} {
+# Write a small deck into a folder and run it through ngspice
+proc run_deck {folder name text} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
     close $channel
-    set channel [open [file join $folder wake.sp] w]
-    puts $channel {wake post-processing check
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        return -code error "ngspice failed: $message"
+    }
+}
+
+# Run the wake check deck
+# The 285.714 kohm load draws 4.2 uA at 1.2 V through vmacro in both windows.
+proc ngspice_wake {folder} {
+    run_deck $folder wake {wake post-processing check
 vsup vdd 0 1.2
 vmacro vdd vcc 0
 rmacro vcc 0 285.714286k
@@ -299,14 +312,6 @@ echo "pd_from = 1e-06" >> wake.windows
 echo "pd_to = 4e-06" >> wake.windows
 .endc
 .end}
-    close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b wake.sp > ngspice.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        return -code error "ngspice failed: $message"
-    }
 }
 
 case wake-ngspice {column names and current sign as ngspice writes them} {
@@ -379,12 +384,7 @@ case sweep-spread-one-fails {a spread of one value must fail} {
 
 case sweep-ngspice {nodesets from what wrnodev writes} {
     set folder $scratch/sweep_ngspice
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $folder divider.sp] w]
-    puts $channel {divider for wrnodev
+    if {[catch {run_deck $folder divider {divider for wrnodev
 vsup top 0 1.2
 rup top mid 1k
 rdown mid 0 3k
@@ -392,14 +392,8 @@ rdown mid 0 3k
 op
 wrnodev divider.ic
 .endc
-.end}
-    close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b divider.sp > ngspice.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        return "ngspice failed: $message"
+.end}} message]} {
+        return $message
     }
     set count [sweep::nodesets $folder/divider.ic $folder/divider.ns]
     set channel [open $folder/divider.ns r]
