@@ -1,12 +1,11 @@
 # drytrip temperature sweeps
 
-namespace eval sweep {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+source [file join [file dirname [file normalize [info script]]] post waveform.tcl]
+
+namespace eval sweep {}
 
 # Turn the node voltages that ngspice's wrnodev wrote into nodesets
 proc sweep::nodesets {ic_file nodeset_file} {
-    variable number
     if {![file readable $ic_file]} {
         return -code error "no node voltages in $ic_file"
     }
@@ -20,7 +19,7 @@ proc sweep::nodesets {ic_file nodeset_file} {
             continue
         }
         if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]
-            || ![regexp $number $value]} {
+            || ![waveform::is_number $value]} {
             return -code error "unparsed line in $ic_file: $line"
         }
         lappend out ".nodeset v($node)=$value"
@@ -32,30 +31,6 @@ proc sweep::nodesets {ic_file nodeset_file} {
     puts $channel [join $out \n]
     close $channel
     return [llength $out]
-}
-
-# Read "name value" lines that a deck echoed, and require every name
-proc sweep::results {file names} {
-    variable number
-    if {![file readable $file]} {
-        return -code error "no results in $file"
-    }
-    set channel [open $file r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set values [dict create]
-    foreach line $lines {
-        if {[llength $line] != 2 || ![regexp $number [lindex $line 1]]} {
-            return -code error "unparsed result in $file: $line"
-        }
-        dict set values [lindex $line 0] [lindex $line 1]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            return -code error "no $name in $file"
-        }
-    }
-    return $values
 }
 
 # Fail on any ngspice error in a log
@@ -121,20 +96,18 @@ proc sweep::wake {name points} {
     foreach point $points {
         lassign $point label temp vdd
         append control "alterparam vdd=$vdd\nreset\noption temp=$temp\n"
-        append control "save v(valid) v(ot)\ntran 20n 40u\n"
+        append control "save v(valid)\ntran 20n 40u\n"
         append control "let valid_end = v(valid)\[length(v(valid))-1\]\n"
-        append control "let ot_end = v(ot)\[length(v(ot))-1\]\n"
-        append control "echo \"valid_$label \$&valid_end\" >> $name.txt\n"
-        append control "echo \"ot_$label \$&ot_end\" >> $name.txt\n"
+        append control "echo \"valid_$label = \$&valid_end\" >> $name.txt\n"
         append control "wrnodev $label.ic\n"
     }
     file delete [file join $folder $name.txt]
     run $name "" $control
     set names {}
     foreach point $points {
-        lappend names valid_[lindex $point 0] ot_[lindex $point 0]
+        lappend names valid_[lindex $point 0]
     }
-    set values [results [file join $folder $name.txt] $names]
+    set values [waveform::read_settings [file join $folder $name.txt] $names]
 
     # A wake that never reached VALID leaves no live state to sweep from
     foreach point $points {
@@ -144,7 +117,6 @@ proc sweep::wake {name points} {
         }
         nodesets [file join $folder $label.ic] [file join $folder $label.ns]
     }
-    return $values
 }
 
 # Sweep temperature from a woken state and find where OT crosses half supply
@@ -155,11 +127,11 @@ proc sweep::trip {label vdd from to step edge} {
     append control "dc temp $from $to $step\n"
     append control "meas dc trip_c when v(ot)=v(half) $edge=1\n"
     append control "meas dc valid_low min v(valid)\n"
-    append control "echo \"trip_c \$&trip_c\" > $label.txt\n"
-    append control "echo \"valid_low \$&valid_low\" >> $label.txt\n"
+    append control "echo \"trip_c = \$&trip_c\" > $label.txt\n"
+    append control "echo \"valid_low = \$&valid_low\" >> $label.txt\n"
     file delete [file join $folder $label.txt]
     run sweep_$label [file join $folder $label.ns] $control
-    set values [results [file join $folder $label.txt] {trip_c valid_low}]
+    set values [waveform::read_settings [file join $folder $label.txt] {trip_c valid_low}]
 
     # OT is only read while VALID is high
     if {[dict get $values valid_low] < $vdd / 2.0} {
@@ -170,12 +142,11 @@ proc sweep::trip {label vdd from to step edge} {
 
 # Give the distance between the highest and the lowest value
 proc sweep::spread {values} {
-    variable number
     if {[llength $values] < 2} {
         return -code error "a spread needs two values, got [llength $values]"
     }
     foreach value $values {
-        if {![regexp $number $value]} {
+        if {![waveform::is_number $value]} {
             return -code error "not a number: $value"
         }
     }
@@ -197,14 +168,11 @@ proc sweep::spiceinit {} {
 }
 
 proc sweep::main {bench} {
-    global env
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
-        if {![info exists env($name)]} {
-            return -code error "$name is not set"
-        }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        waveform::environment $name
     }
     spiceinit
-    set vdd $env(SIGNOFF_VDD)
+    set vdd [waveform::supply]
     switch -- $bench {
         trip {
             wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]

@@ -341,8 +341,8 @@ foreach {name file description} {
     case $name "$description must fail" $body
 }
 
-case sweep-results {results read by name} {
-    set values [sweep::results $scratch/sweep/cold.txt {trip_c valid_low}]
+case sweep-results {sweep results read by name} {
+    set values [waveform::read_settings $scratch/sweep/cold.txt {trip_c valid_low}]
     expr {[dict get $values trip_c] == 110.875 && [dict get $values valid_low] == 1.1999 ? "ok" : $values}
 }
 
@@ -351,12 +351,12 @@ foreach {name file description} {
     sweep-results-word-fails word.txt {a word for a value}
     sweep-results-missing-fails none.txt {no file}
 } {
-    set body [format {expr {[catch {sweep::results %s {trip_c valid_low}}] ? "ok" : "no error"}} [list $scratch/sweep/$file]]
+    set body [format {expr {[catch {waveform::read_settings %s {trip_c valid_low}}] ? "ok" : "no error"}} [list $scratch/sweep/$file]]
     case $name "$description must fail" $body
 }
 
 case sweep-results-absent-name-fails {a name that the deck never echoed must fail} {
-    expr {[catch {sweep::results $scratch/sweep/cold.txt {trip_c fall_c}}] ? "ok" : "no error"}
+    expr {[catch {waveform::read_settings $scratch/sweep/cold.txt {trip_c fall_c}}] ? "ok" : "no error"}
 }
 
 case sweep-log-clean {gmin stepping notes pass} {

@@ -252,9 +252,9 @@ proc cases::sweep {folder} {
     write [file join $folder cold.ic] "$header\n$nodes"
     write [file join $folder unit.ic] "$header\n$nodes\n.ic v(xdut.ot) = 1.2V"
     write [file join $folder comments.ic] $header
-    write [file join $folder cold.txt] "trip_c 110.875\nvalid_low 1.1999"
-    write [file join $folder no_trip.txt] "trip_c\nvalid_low 1.1999"
-    write [file join $folder word.txt] "trip_c 110.875\nvalid_low high"
+    write [file join $folder cold.txt] "trip_c = 110.875\nvalid_low = 1.1999"
+    write [file join $folder no_trip.txt] "trip_c = \nvalid_low = 1.1999"
+    write [file join $folder word.txt] "trip_c = 110.875\nvalid_low = high"
     write [file join $folder clean.log] "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nrise_c = 1.108750e+02"
     write [file join $folder error.log] "Error: measure  trip_c  when(WHEN) : out of interval\n meas dc trip_c when v(ot)=v(half) rise=1 failed!"
     write [file join $folder aborted.log] "doAnalyses: DC:  Timestep too small\n\ndc simulation(s) aborted"
