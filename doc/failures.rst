@@ -57,26 +57,30 @@ output hard the other way. When the start-up let go, vbp jumped to near VDD,
 I fell below the start-up's release point, and the start-up pulled again.
 
 The start-up pull-down MST was made weaker (L from 2 um to 4 um), so the kick
-no longer winds up the op-amp. In a wake at -40 C of each of the 30 samples
-and the nominal circuit, vbp then settled to within 15 nV peak to peak over
-the last 10 us, and the slow-corner sample bench and the fast-corner wake
-bench still passed.
+no longer winds up the op-amp. In a 40 us wake at -40 C of each of the 30
+samples and the nominal circuit, run alone with the trip command's netlist,
+vbp then settled to within 15 nV peak to peak over the last 10 us. In the
+sign-off run every sample sweeps from -40 C with VALID high throughout.
 
-Three other changes were tried first, each on the same 31 wakes at -40 C and
-the slow-corner sample and fast-corner wake benches:
+Four other changes were tried first, each on wakes at -40 C of the nominal
+circuit and the same 30 sample seeds:
 
 * Doubling the start-up's sense device MNC, so that it lets go at half the
-  current, removed the cycle at -40 C. At the slow corner near 100 C the
-  start-up then let go so early that the loop crept up, VALID came too late or
-  never in three of the five wakes, and three readings were wrong.
-* A pull-up of four devices instead of six left the cycle in 9 of the 31
-  wakes.
+  current, removed the cycle at -40 C. In the slow-corner sample bench the
+  start-up then let go so early at 98 C to 122 C that the loop crept up,
+  VALID came too late or never in three of the five wakes, and three readings
+  were wrong.
+* With MNC doubled, a pull-up of four devices instead of six, which puts the
+  release point between the two, left the cycle in 9 of the 31 wakes.
 * A start-up that senses I with its own PMOS mirror unit and pulls vbp down
   through a PMOS follower could not take vbp below about 0.72 V at -40 C, and
   the loop took over 30 us to settle.
+* Removing the follower MFA that lifts node A left every wake at -40 C in the
+  cycle, so MFA stays.
 
-Removing the follower MFA that lifts node A, also tried, left every wake at
--40 C in the cycle, so MFA stays.
+While MNC was doubled, the VALID delay capacitor was cut from 4.9 pF to
+3.5 pF to win back wake time. The cut has been undone, because the delay is
+sized for settling and not for the start-up.
 
 Early VALID with a ringing start-up
 -----------------------------------

@@ -62,10 +62,10 @@ C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R2 w=0.5e-6 l=98e-6 model=rppd body=VSS
 C {lab_pin.sym} 400 270 0 1 {name=l31 lab=pending}
 C {lab_pin.sym} 400 330 0 1 {name=l32 lab=dly}
 T {1.5 Mohm} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1[1:0] model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1[1:0] model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l33 lab=dly}
 C {lab_pin.sym} 600 330 0 1 {name=l34 lab=VSS}
-T {3.5 pF, RC 5.3 us} 560 360 0 0 0.2 0.2 {}
+T {4.9 pF, RC 7.3 us} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=en}
