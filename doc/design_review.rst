@@ -121,9 +121,9 @@ follows.
 * HBT self-heating at zero current and at -40 C. The kit's self-heating
   network returned NaN there. It is switched off on every npn unit, which
   dissipates below 1 uW.
-* The op-amp's input common mode at the fast corner. In the sign-off run the
-  start-up bench settles to 104.7% of VT ln 8 at the fast corner, and the loop
-  bench gives a phase margin of 57.5 deg there, so the NMOS pair works with node A near
-  its lowest level.
+* The op-amp's input common mode at the fast corner. In the sign-off run of
+  commit 0f3f91d the start-up bench settles to 104.7% of VT ln 8 at the fast
+  corner, and the loop bench gives a phase margin of 57.3 deg there, so the
+  NMOS pair works with node A near its lowest level.
 * A sample request while the sequencer is busy, and the sequencer's reset.
   The sequencer is not built yet.

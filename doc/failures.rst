@@ -60,7 +60,8 @@ The start-up pull-down MST was made weaker (L from 2 um to 4 um), so the kick
 no longer winds up the op-amp. In a 40 us wake at -40 C of each of the 30
 samples and the nominal circuit, run alone with the trip command's netlist,
 vbp then settled to within 15 nV peak to peak over the last 10 us. In the
-sign-off run every sample sweeps from -40 C with VALID high throughout.
+sign-off run of commit 0f3f91d every sample sweeps from -40 C with VALID high
+throughout.
 
 Four other changes were tried first, each on wakes at -40 C of the nominal
 circuit and the same 30 sample seeds:
@@ -91,8 +92,8 @@ final value twice during the start-up at 74 C. The comparator tripped on the
 first overshoot, so the delay ran out while I was still 9% low, and the
 settling error at the OT read was 9.2% against the 1% of the ``settling``
 row. The start-up pull-down on vbp was made weaker, and node A is lifted by its
-own follower, so the loop no longer rings. In the sign-off run the error at
-the read is at most 0.29% over the three corners.
+own follower, so the loop no longer rings. In the sign-off run of commit
+0f3f91d the error at the read is at most 0.22% over the three corners.
 
 Rising trip too high after the generator closed
 -----------------------------------------------

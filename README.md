@@ -31,7 +31,7 @@ A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/drytrip.toml` on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. The rows of parts not built yet (the model, the sequencer and its flow) stand in `signoff/pending` with their reason.
+Every figure below is from the `signoff run signoff/drytrip.toml` that `.ci/run` made in a clean clone of commit 0f3f91d, on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. The rows of parts not built yet (the model, the sequencer and its flow) stand in `signoff/pending` with their reason.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below is from one `signoff run signoff/drytrip.toml` on the schemat
 | supply_shift, rising trip over 1.08 V to 1.32 V | at most 3 C | 0.25 C | tt |
 | function_tt, wrong OT readings | 0 | 0 | tt |
 | function, wrong OT readings (five wakes) | 0 | 0 | 0 at every corner |
-| settling, error of I from VALID to the OT read | at most 1% | 0.23% | fast |
-| valid_time, EN edge to VALID | at most 20 us | 14.1 us | fast |
-| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.6% | fast |
+| settling, error of I from VALID to the OT read | at most 1% | 0.22% | fast |
+| valid_time, EN edge to VALID | at most 20 us | 16.3 us | fast |
+| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.2% | fast |
 | idd_on, enabled supply current | at most 7 uA | 3.30 uA | tt |
 | idd_pd, power-down supply current | at most 300 nA | 124 nA | fast |
 | loop_stability, phase margin | at least 45 deg | 57.3 deg | fast |
