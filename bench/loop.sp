@@ -1,8 +1,6 @@
 * PTAT loop return ratio
 
-.include build/xschem/opamp.spice
-.include build/xschem/ptat.spice
-.include build/xschem/sense.spice
+.include spice/core.spice
 
 vdd VDD 0 {vdd}
 
@@ -12,41 +10,34 @@ xinv1 enb en_in VDD 0 sg13g2_inv_1
 xinv2 en enb VDD 0 sg13g2_inv_1
 xtie hys VDD 0 sg13g2_tiehi
 
-* loop broken at vbp, both sides keep their loads
-xamp VDD 0 en enb b a itail vbp_amp opamp
+* loop broken between the op-amp output and the mirror gate line
+xcore VDD 0 en enb hys sns ival vbp_amp vbp core
 vinj vbp vbp_amp dc 0 ac 0
 iinj 0 vbp_amp dc 0 ac 0
-xgen VDD 0 en enb vbp a b itail base sns ival ptat
-xsen VDD 0 en enb hys base sns sense
 
-* stand-in for the valid comparator input
+* next stages: the OT Schmitt trigger input and the valid comparator input
+xlsns sns_next sns VDD 0 sg13g2_inv_1
 xrival ival 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
-
-* estimated wire loads, as in the core
-cw_vbp vbp 0 40f
-cw_a a 0 10f
-cw_b b 0 10f
-cw_base base 0 10f
 cw_sns sns 0 10f
 cw_ival ival 0 20f
 
 * Start Newton near the running state with the start-up released. Without it the
 * slow corner falls back on the transient op, whose solution leaves the start-up
 * half on and moves with its time step, so the return ratio is not repeatable.
-.nodeset v(vbp)={vdd-0.67} v(vbp_amp)={vdd-0.67} v(xgen.start)=0
+.nodeset v(vbp)={vdd-0.67} v(vbp_amp)={vdd-0.67} v(xcore.xgen.start)=0
 
 * thermal voltage at the run temperature, read only by the checks below
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 rvt vt 0 1meg
 
-.save v(a) v(b) v(vbp) v(vbp_amp) v(xgen.q2) v(xgen.start) v(vt) i(vinj) i(vdd)
+.save v(xcore.a) v(xcore.b) v(vbp) v(vbp_amp) v(xcore.xgen.q2) v(xcore.xgen.start) v(vt) i(vinj) i(vdd)
 
 .control
 echo loop: operating point
 op
-let share = 100*(v(b)-v(xgen.q2))/(v(vt)*ln(8))
+let share = 100*(v(xcore.b)-v(xcore.xgen.q2))/(v(vt)*ln(8))
 echo loop: V(R_T1) is $&share % of VT ln 8
-let start = v(xgen.start)
+let start = v(xcore.xgen.start)
 if share < 50
   echo error: the operating point is not the running state, so no return ratio is taken
   quit 1

@@ -9,7 +9,7 @@ vdd_ramp vdd_r 0 pwl 0 0 {tramp} {vdd}
 xinv_r1 enb_r vdd_r vdd_r 0 sg13g2_inv_1
 xinv_r2 en_r enb_r vdd_r 0 sg13g2_inv_1
 xtie_r hys_r vdd_r 0 sg13g2_tiehi
-xcore_r vdd_r 0 en_r enb_r hys_r sns_r ival_r core
+xcore_r vdd_r 0 en_r enb_r hys_r sns_r ival_r vbp_r vbp_r core
 xload_r sns_load_r sns_r vdd_r 0 sg13g2_inv_1
 vival_r ival_r ival_sense_r 0
 xrival_r ival_sense_r 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
@@ -21,7 +21,7 @@ ren_e en_src_e en_in_e 1k
 xinv_e1 enb_e en_in_e vdd_e 0 sg13g2_inv_1
 xinv_e2 en_e enb_e vdd_e 0 sg13g2_inv_1
 xtie_e hys_e vdd_e 0 sg13g2_tiehi
-xcore_e vdd_e 0 en_e enb_e hys_e sns_e ival_e core
+xcore_e vdd_e 0 en_e enb_e hys_e sns_e ival_e vbp_e vbp_e core
 xload_e sns_load_e sns_e vdd_e 0 sg13g2_inv_1
 vival_e ival_e ival_sense_e 0
 xrival_e ival_sense_e 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0

@@ -1,10 +1,10 @@
 * drytrip core
 * Hand-written. opamp, ptat and sense come from their xschem netlists.
 
-.subckt core VDD VSS en enb hys sns ival
+.subckt core VDD VSS en enb hys sns ival vbp_amp vbp
 
 * PTAT loop
-xamp VDD VSS en enb b a itail vbp opamp
+xamp VDD VSS en enb b a itail vbp_amp opamp
 xgen VDD VSS en enb vbp a b itail base sns ival ptat
 
 * sense stage
@@ -15,6 +15,4 @@ cw_vbp vbp VSS 40f
 cw_a a VSS 10f
 cw_b b VSS 10f
 cw_base base VSS 10f
-cw_sns sns VSS 10f
-cw_ival ival VSS 20f
 .ends core

@@ -8,7 +8,9 @@
 xbuf VDD VSS EN OT_PREV OT VALID en_int enb_int hys en_buf
 
 * detector core
-xcore VDD VSS en_int enb_int hys sns ival core
+* The op-amp output and the mirror gate line are one net here, so the loop
+* bench can break it between the two ports.
+xcore VDD VSS en_int enb_int hys sns ival vbp vbp core
 
 * valid comparator and settling delay
 xcmp VDD VSS en_int enb_int ival dly valid_cmp
@@ -22,4 +24,6 @@ cw_en en_int VSS 15f
 cw_enb enb_int VSS 15f
 cw_hys hys VSS 10f
 cw_dly dly VSS 5f
+cw_sns sns VSS 10f
+cw_ival ival VSS 20f
 .ends drytrip
