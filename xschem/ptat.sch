@@ -142,29 +142,50 @@ C {lab_pin.sym} 1020 800 0 1 {name=lu6b lab=VDD}
 T {weak pull-up, about 50 nA at every corner} -60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNC l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l15 lab=start}
-C {lab_pin.sym} 1180 800 0 0 {name=l16 lab=itail}
+C {lab_pin.sym} 1180 800 0 0 {name=l16 lab=sense}
 C {lab_pin.sym} 1220 830 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l18 lab=VSS}
-T {op-amp bias unit: sinks I/4, so the start-up lets go near 40 % of I} 1140 860 0 0 0.2 0.2 {}
+T {sinks the I/4 sense copy, so the start-up lets go near 200 nA} 1140 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MSC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l19 lab=start}
 C {lab_pin.sym} 1380 800 0 0 {name=l20 lab=enb}
 C {lab_pin.sym} 1420 830 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1420 800 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MST l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 1 {name=l23 lab=vbp}
-C {lab_pin.sym} 1580 800 0 0 {name=l24 lab=start}
-C {lab_pin.sym} 1620 830 0 1 {name=l25 lab=start_tail}
-C {lab_pin.sym} 1620 800 0 1 {name=l26 lab=VSS}
-T {weak on purpose: a stronger pull winds up the op-amp into a limit cycle at -40 C} 1540 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MSE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l27 lab=start_tail}
-C {lab_pin.sym} 1780 800 0 0 {name=l28 lab=en}
-C {lab_pin.sym} 1820 830 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 1820 800 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MFA l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1980 800 0 0 {name=l32 lab=start}
 C {lab_pin.sym} 2020 830 0 1 {name=l33 lab=a}
 C {lab_pin.sym} 2020 800 0 1 {name=l34 lab=VSS}
-T {lifts A so the op-amp also pulls vbp down} 1940 860 0 0 0.2 0.2 {}
+T {lifts A so the op-amp pulls vbp down} 1940 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MSP l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=lsps lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=lspg lab=vbp}
+C {lab_pin.sym} 20 1030 0 1 {name=lspd lab=sense}
+C {lab_pin.sym} 20 1000 0 1 {name=lspb lab=VDD}
+T {mirror unit: I/4 sense copy for the start-up alone} -60 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MSD l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=lsdd lab=sense}
+C {lab_pin.sym} 380 1000 0 0 {name=lsdg lab=sense}
+C {lab_pin.sym} 420 1030 0 1 {name=lsds lab=VSS}
+C {lab_pin.sym} 420 1000 0 1 {name=lsdb lab=VSS}
+T {diode for MNC} 340 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MSB l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=lsbd lab=VDD}
+C {lab_pin.sym} 780 1000 0 0 {name=lsbg lab=start}
+C {lab_pin.sym} 820 1030 0 1 {name=lsbs lab=itail}
+C {lab_pin.sym} 820 1000 0 1 {name=lsbb lab=VSS}
+T {boosts the op-amp bias while the start-up is on} 740 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MFL l=25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=lfls lab=VDD}
+C {lab_pin.sym} 1180 1000 0 0 {name=lflg lab=enb}
+C {lab_pin.sym} 1220 1030 0 1 {name=lfld lab=itail}
+C {lab_pin.sym} 1220 1000 0 1 {name=lflb lab=VDD}
+T {op-amp bias floor, 40 nA to 0.3 uA:
+the op-amp no longer stalls in a partial start.
+Shorter L rings the loop at -40 C} 1140 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MVS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=lvsd lab=ival}
+C {lab_pin.sym} 1580 1000 0 0 {name=lvsg lab=start}
+C {lab_pin.sym} 1620 1030 0 1 {name=lvss lab=VSS}
+C {lab_pin.sym} 1620 1000 0 1 {name=lvsb lab=VSS}
+T {holds ival low until the start-up lets go} 1540 1060 0 0 0.2 0.2 {}

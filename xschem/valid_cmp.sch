@@ -58,14 +58,16 @@ C {lab_pin.sym} 220 270 0 1 {name=l27 lab=pending}
 C {lab_pin.sym} 180 300 0 0 {name=l28 lab=ival}
 C {lab_pin.sym} 220 330 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R2 w=0.5e-6 l=98e-6 model=rppd body=VSS spiceprefix=X b=29 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R2 w=0.5e-6 l=98e-6 model=rppd body=VSS spiceprefix=X b=17 m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l31 lab=pending}
 C {lab_pin.sym} 400 330 0 1 {name=l32 lab=dly}
-T {1.5 Mohm} 360 360 0 0 0.2 0.2 {}
+T {0.9 Mohm} 360 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1[1:0] model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l33 lab=dly}
-C {lab_pin.sym} 600 330 0 1 {name=l34 lab=VSS}
-T {4.9 pF, RC 7.3 us} 560 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 330 0 1 {name=l34 lab=VDD}
+T {4.9 pF, RC 4.5 us. Returned to VDD so that
+dly rises with the supply and VALID stays low
+through a ramp with EN high} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=en}
@@ -73,3 +75,9 @@ C {lab_pin.sym} 820 330 0 1 {name=l37 lab=dly}
 C {lab_pin.sym} 820 300 0 1 {name=l38 lab=VDD}
 T {recharges C1 within one 100 ns clock of en low,
 so a quick second wake runs a full delay} 760 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M9 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=lm9s lab=VDD}
+C {lab_pin.sym} 980 300 0 0 {name=lm9g lab=ival}
+C {lab_pin.sym} 1020 330 0 1 {name=lm9d lab=dly}
+C {lab_pin.sym} 1020 300 0 1 {name=lm9b lab=VDD}
+T {restarts the delay at once when ival drops} 940 360 0 0 0.2 0.2 {}
