@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/drytrip.toml
+PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
@@ -34,6 +35,7 @@ signoff: netlist
 
 test: netlist
 	tclsh tests/run.tcl
+	$(PYTHON_EXE) tests/rules_test.py
 
 clean:
 	rm -rf build

@@ -58,13 +58,13 @@ The trip and line benches are commands (`bench/sweep.tcl`). Each first wakes the
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Tcl and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Tcl, a Python with KLayout's module and numpy in `$PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 Run the main job, the trip bench at the typical corner, which prints the rising and falling trips (`rise_c`, `fall_c`) and the hysteresis:
 
     make main
 
-Run the project's own tests (the post-processing measurements of the wake and sample benches, and the file handling of the sweep command):
+Run the project's own tests (the post-processing measurements of the wake and sample benches, the file handling of the sweep command, and the layout rule script on small generated layouts):
 
     make test
 
@@ -73,13 +73,32 @@ Run one bench at one corner while you work on a block, or the whole sign-off:
     make sim BENCH=wake CORNER=fast
     make signoff
 
+## Rule checks on the drawn core
+
+The project measures two of the kit's rules on the written GDS with a script of its own, because the kit's LU.b counts the uncontacted p+ ring inside every npn13G2 cell as a substrate tie. Give it the GDS, and the top cell's name when the file holds more than one top cell:
+
+    $PYTHON_EXE bench/rules.py build/layout/core.gds
+
+A tie counts only where p+ active in the p-well lies under a contact that reaches the net labelled VSS in the top cell through metal and vias. N+ active, p+ active and the p-well are derived as in the kit's KLayout deck. LU.b distances are Euclidean and resolved to 1 nm. The script exits non-zero with a message on stderr, and prints no figures, when the file is missing, empty or not a readable GDS, when the top cell is unclear, or when no VSS label lies on metal.
+
+| Figure | Meaning |
+|---|---|
+| `lub_violations` | N+ areas outside an NWell with any point farther than 20 um from a counted tie |
+| `lub_worst_um` | Largest distance of any N+ point from its nearest counted tie (0 without N+, left out without a counted tie) |
+| `metal1_space_violations` | Places on Metal1 closer than 0.22 um beside a line wider than 0.3 um over a run above 1 um |
+| `metal2to5_space_violations` | Places on Metal2 to Metal5 closer than 0.24 um beside a line wider than 0.39 um over a run above 1 um, or closer than 0.6 um where width and run both pass 10 um |
+| `topmetal2_space_violations` | Places on TopMetal2 closer than 5 um beside a line wider than 5 um over a run above 50 um |
+| `*_space_worst_um` | Smallest such space, printed only when the rule has a violation |
+
+A place is one merged patch between facing edges, so two wide lines facing each other count once. Spacing runs are measured as the parallel overlap of the facing edges.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: opamp, ptat, sense, valid_cmp, schmitt, en_buf |
 | `spice/` | Hand-written levels above the leaves: core and drytrip |
-| `bench/` | ngspice testbenches, the shared harness, the sweep command and the Tcl post-processing |
+| `bench/` | ngspice testbenches, the shared harness, the sweep command, the Tcl post-processing and the layout rule script |
 | `signoff/` | Sign-off configuration, the locked specification rows and the pending list |
-| `tests/` | Tests of the post-processing measurements |
+| `tests/` | Tests of the post-processing measurements and of the layout rule script, with the generators of their cases |
 | `doc/` | Design review table and design failure notes |
