@@ -96,16 +96,22 @@ proc sweep::wake {name points} {
     foreach point $points {
         lassign $point label temp vdd
         append control "alterparam vdd=$vdd\nreset\noption temp=$temp\n"
-        append control "save v(valid)\ntran 20n 40u\n"
+        append control "save v(valid) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)\ntran 20n 40u\n"
         append control "let valid_end = v(valid)\[length(v(valid))-1\]\n"
+        append control "let rt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)\n"
+        append control "meas tran rt1_high max rt1 from=30u to=40u\n"
+        append control "meas tran rt1_low min rt1 from=30u to=40u\n"
+        append control "meas tran rt1_mean avg rt1 from=30u to=40u\n"
+        append control "let ripple = 100*(rt1_high - rt1_low)/rt1_mean\n"
         append control "echo \"valid_$label = \$&valid_end\" >> $name.txt\n"
+        append control "echo \"ripple_$label = \$&ripple\" >> $name.txt\n"
         append control "wrnodev $label.ic\n"
     }
     file delete [file join $folder $name.txt]
     run $name "" $control
     set names {}
     foreach point $points {
-        lappend names valid_[lindex $point 0]
+        lappend names valid_[lindex $point 0] ripple_[lindex $point 0]
     }
     set values [waveform::read_settings [file join $folder $name.txt] $names]
 
@@ -117,6 +123,13 @@ proc sweep::wake {name points} {
         }
         nodesets [file join $folder $label.ic] [file join $folder $label.ns]
     }
+
+    # Give the worst peak-to-peak of V(R_T1) over the last 10 us of a wake
+    set ripples {}
+    foreach point $points {
+        lappend ripples [dict get $values ripple_[lindex $point 0]]
+    }
+    return [tcl::mathfunc::max {*}$ripples]
 }
 
 # Sweep temperature from a woken state and find where OT crosses half supply
@@ -175,12 +188,13 @@ proc sweep::main {bench} {
     set vdd [waveform::supply]
     switch -- $bench {
         trip {
-            wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]
+            set ripple [wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]]
             set rise [trip cold $vdd -40 140 0.25 rise]
             set fall [trip hot $vdd 140 -40 -0.25 fall]
             puts "rise_c = $rise"
             puts "fall_c = $fall"
             puts "hysteresis_c = [expr {$rise - $fall}]"
+            puts "ripple_pct = $ripple"
         }
         line {
             # Start at 20 C, since the cold end is covered by the trip bench

@@ -170,8 +170,16 @@ puts "Testing wake.tcl"
 
 case wake-ot-higher {OT above VALID before the edge} {
     expect_figures [run_post wake $scratch/wake_ot_higher] {
-        valid_us 7.3 0.01 early_pct 45 0.01 idd_on_ua 4.2 0.001 idd_pd_na 150 0.1
+        valid_us 7.3 0.01 early_pct 45 0.01 settle_pct 0 0.001 idd_on_ua 4.2 0.001 idd_pd_na 150 0.1
     }
+}
+
+case wake-over-first {overshoot of 3% first, undershoot of 5% later, both before the read} {
+    expect_figures [run_post wake $scratch/wake_over_first] {settle_pct 5 0.001}
+}
+
+case wake-under-first {undershoot of 5% first, overshoot of 3% later} {
+    expect_figures [run_post wake $scratch/wake_under_first] {settle_pct 5 0.001}
 }
 
 case wake-valid-higher {VALID above OT before the edge} {
@@ -192,6 +200,8 @@ foreach {name folder description vdd} {
     wake-no-file-fails wake_no_file {no wake.txt} 1.2
     wake-no-windows-fails wake_no_windows {no wake.windows} 1.2
     wake-no-column-fails wake_no_column {no i(vmacro) column} 1.2
+    wake-no-ptat-fails wake_no_ptat {no irt1 column} 1.2
+    wake-late-valid-fails wake_late_valid {VALID too late to read OT in the on window} 1.2
     wake-text-line-fails wake_text_line {a non-numeric value} 1.2
     wake-empty-fails wake_empty {an empty wake.txt} 1.2
     wake-header-only-fails wake_header_only {a header with no data} 1.2
@@ -300,11 +310,13 @@ vvalid valid_drive 0 pwl(0 0 12.3u 0 12.4u 1.2)
 rvalid valid_drive valid 1k
 vot ot_drive 0 pwl(0 0 7.9u 0 8u 0.66 8.1u 0)
 rot ot_drive ot 1k
+vptat ptat 0 pwl(0 0 10u 0.1 12.6u 0.1 12.8u 0.102 13u 0.1)
 .control
 tran 10n 40u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en_pin) v(valid) v(ot) i(vmacro)
+let irt1 = v(ptat)
+wrdata wake.txt v(en_pin) v(valid) v(ot) i(vmacro) irt1
 echo "t_en = 5e-06" > wake.windows
 echo "on_from = 2.5e-05" >> wake.windows
 echo "on_to = 3.5e-05" >> wake.windows
@@ -317,7 +329,7 @@ echo "pd_to = 4e-06" >> wake.windows
 case wake-ngspice {column names and current sign as ngspice writes them} {
     ngspice_wake $scratch/wake_ngspice
     expect_figures [run_post wake $scratch/wake_ngspice] {
-        valid_us 7.3 0.01 early_pct 55 0.01 idd_on_ua 4.2 0.001 idd_pd_na 4200 1
+        valid_us 7.3 0.01 early_pct 55 0.01 settle_pct 2 0.01 idd_on_ua 4.2 0.001 idd_pd_na 4200 1
     }
 }
 

@@ -62,9 +62,7 @@ proc main {} {
         if {$settled <= 0} {
             error "wake $wake: settled irt1 is $settled V"
         }
-        set high [waveform::maximum $time $ptat $validated $read_time]
-        set low [waveform::minimum $time $ptat $validated $read_time]
-        lappend settle [expr {max($high - $settled, $settled - $low) / $settled * 100.0}]
+        lappend settle [waveform::settling $time $ptat $settled $validated $read_time]
         set at_valid [waveform::value_at $time $ptat $validated]
         lappend settle_at_valid [expr {abs($at_valid - $settled) / $settled * 100.0}]
     }

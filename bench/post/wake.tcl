@@ -17,6 +17,7 @@ proc main {} {
     set valid [waveform::column $table v(valid)]
     set ot [waveform::column $table v(ot)]
     set current [waveform::column $table i(vmacro)]
+    set ptat [waveform::column $table irt1]
 
     # Time the enable edge to VALID
     # The last rise of VALID is taken, so a false pulse ahead of it adds to the time.
@@ -29,6 +30,14 @@ proc main {} {
     set valid_peak [waveform::maximum $time $valid $enabled $validated open]
     set early [expr {max($ot_peak, $valid_peak) / $vdd * 100.0}]
 
+    # Compare the PTAT current from VALID to the OT read with its settled value
+    set read_time [expr {$validated + 1e-6}]
+    if {$read_time > $on_to} {
+        error "VALID at [expr {$validated * 1e6}] us leaves no time to read OT before $on_to s"
+    }
+    set settled [waveform::average $time $ptat $on_from $on_to]
+    set settle [waveform::settling $time $ptat $settled $validated $read_time]
+
     # Average the supply current
     # ngspice gives i(vmacro) positive from the + terminal through the source,
     # and + is on the supply side, so current drawn by the macro is positive.
@@ -38,6 +47,7 @@ proc main {} {
 
     puts [format "valid_us = %.6g" [expr {($validated - $enabled) * 1e6}]]
     puts [format "early_pct = %.6g" $early]
+    puts [format "settle_pct = %.6g" $settle]
     puts [format "idd_on_ua = %.6g" [expr {$on * 1e6}]]
     puts [format "idd_pd_na = %.6g" [expr {$down * 1e9}]]
 }

@@ -256,3 +256,13 @@ proc waveform::average {times values from to} {
     }
     return [expr {$area / ([lindex $window_times end] - [lindex $window_times 0])}]
 }
+
+# Give the largest distance from a settled value over a window, in percent of it
+proc waveform::settling {times values settled from to} {
+    if {$settled <= 0} {
+        error "settled value is $settled, not positive"
+    }
+    set high [maximum $times $values $from $to]
+    set low [minimum $times $values $from $to]
+    return [expr {max($high - $settled, $settled - $low) / $settled * 100.0}]
+}

@@ -91,10 +91,12 @@ proc cases::drop_column {path name} {
 # Write one wake-up run
 # EN crosses half the supply at 5.05 us and VALID at 12.35 us, 7.3 us later.
 # The current averages 150 nA over 1 to 4 us and 4.2 uA over 25 to 35 us.
+# irt1 settles to 0.1 V and is off by the fractions first and second at 12.6 us
+# and 13.1 us, within the 1 us after VALID, and by 20% at 13.5 us, after it.
 proc cases::wake {folder args} {
     set options [dict merge {
         vdd 1.2 ot_peak 0 valid_peak 0 false_pulse 0 valid_from 12300 valid_to 12400
-        valid_rises 1 enable_rises 1
+        valid_rises 1 enable_rises 1 first 0 second 0
     } $args]
     dict with options {}
     file mkdir $folder
@@ -126,8 +128,11 @@ proc cases::wake {folder args} {
     # Step the current mid-window where the grid coarsens
     set current {0 100e-9 1000 100e-9 4000 200e-9 5000 200e-9 6000 2e-6 29999 2e-6 30001 6.4e-6 40000 6.4e-6}
 
+    set ptat [list 0 0 6000 0 12000 0.1 12350 0.1 12600 [expr {0.1 * (1 + $first)}] \
+        12850 0.1 13100 [expr {0.1 * (1 + $second)}] 13350 0.1 13400 0.1 13500 0.12 13600 0.1]
+
     table [file join $folder wake.txt] {10 30000 100 40000} [dict create \
-        v(en_pin) $enable v(valid) $valid v(ot) $ot i(vmacro) $current]
+        v(en_pin) $enable v(valid) $valid v(ot) $ot i(vmacro) $current irt1 $ptat]
     settings [file join $folder wake.windows] {
         t_en 5e-06 on_from 2.5e-05 on_to 3.5e-05 pd_from 1e-06 pd_to 4e-06
     }
@@ -193,9 +198,12 @@ proc cases::all {folder} {
     wake [file join $folder wake_low_supply] vdd 1.08 ot_peak 0.56 valid_from 12000 valid_to 12700
     wake [file join $folder wake_no_valid] valid_rises 0
     wake [file join $folder wake_no_enable] enable_rises 0
+    wake [file join $folder wake_over_first] first 0.03 second -0.05
+    wake [file join $folder wake_under_first] first -0.05 second 0.03
+    wake [file join $folder wake_late_valid] valid_from 34500 valid_to 34600
 
     foreach name {
-        wake_no_file wake_no_windows wake_no_column wake_text_line wake_empty
+        wake_no_file wake_no_windows wake_no_column wake_no_ptat wake_text_line wake_empty
         wake_header_only wake_bad_window_line wake_window_missing wake_window_outside
     } {
         wake [file join $folder $name]
@@ -203,6 +211,7 @@ proc cases::all {folder} {
     file delete [file join $folder wake_no_file wake.txt]
     file delete [file join $folder wake_no_windows wake.windows]
     drop_column [file join $folder wake_no_column wake.txt] i(vmacro)
+    drop_column [file join $folder wake_no_ptat wake.txt] irt1
     append_line [file join $folder wake_text_line wake.txt] " 4.00000000e-05  1.20000000e+00  nan  0.0  4.2e-06"
     close [open [file join $folder wake_empty wake.txt] w]
     set channel [open [file join $folder wake_header_only wake.txt] w]
