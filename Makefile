@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist sim main signoff test clean
+.PHONY: all netlist sim main signoff test crossings clean
 
 all: netlist
 
@@ -32,6 +32,10 @@ main: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# Run outside CI; the results go into doc/crossings.rst
+crossings: netlist
+	tclsh bench/crossings/run.tcl
 
 test: netlist
 	tclsh tests/run.tcl

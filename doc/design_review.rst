@@ -104,6 +104,84 @@ part stands in ``signoff/pending``.
      - Project row ``settling``: the error of I from the VALID edge until OT
        is read, at most 1% at every corner.
      - Sample bench, row ``settling``.
+   * - L1
+     - VALID takes 26.9 us at ss, 1.08 V and 125 C. The start-up lets go at
+       a small share of I when hot, and the loop then creeps up on an
+       op-amp whose whole bias comes from I.
+     - Serious
+     - The start-up senses I on its own mirror unit and lifts the op-amp's
+       bias instead of pulling vbp. The op-amp has a bias floor. The VALID
+       delay starts only after the start-up lets go, and is 4.5 us.
+     - Wake bench at -40 C and 125 C and at 1.08 V and 1.32 V at every
+       corner (rows ``valid_time_range``, ``quiet_until_valid_range`` and
+       ``settling_range``), and the sample bench at both supplies (row
+       ``settling_supply``).
+   * - L2
+     - The extracted npn units lose ``selft=0``, and the kit's self-heating
+       network gives NaN at zero current and at -40 C.
+     - Serious
+     - Waits for the drawn core.
+     - Not covered yet. The drawn core stands in ``signoff/pending``.
+   * - L3
+     - The loop's stability is measured on the schematic only, and no row
+       sees a generator that rings at the end of a wake.
+     - Serious
+     - The op-amp output (vbp_amp) and the mirror gate line (vbp) are
+       separate ports of the core, so the loop bench breaks the loop between
+       them on the core as drawn.
+     - Loop bench on the core (row ``loop_stability``), and the trip bench's
+       peak-to-peak of V(R_T1) over the end of each wake (rows ``ripple``
+       and ``ripple_mismatch``).
+   * - L4
+     - A model with I = VT ln 8/R_T1 puts the trip 5 C to 7 C high.
+     - Serious
+     - The model fits I or the base voltage of Qs from block runs.
+     - Not covered yet. The model stands in ``signoff/pending``.
+   * - L5
+     - The kit's LU.b counts the uncontacted p+ ring of each npn13G2 cell as
+       a tie, so an array with too few ties passes.
+     - Minor
+     - The project's own rule check counts only p+ active under a contact
+       that reaches VSS, with Euclidean distances.
+     - The rule-check tests on generated layouts (``make test``). The run on
+       the drawn core waits for the layout.
+   * - L6
+     - The system run passes with OT_PREV stuck low.
+     - Minor
+     - A reading at 106 C that starts with the latched OT high.
+     - Not covered yet. The system run stands in ``signoff/pending``.
+   * - L7
+     - No run writes the datasheet's curves.
+     - Minor
+     - ``make plots`` runs the benches it draws and names the run.
+     - Not covered yet. The datasheet stands in ``signoff/pending``.
+   * - L8
+     - The wire loads of sns and ival go with the core once it is drawn.
+     - Minor
+     - Their estimated loads are in ``drytrip.spice``.
+     - Reading the netlist (``cw_sns`` and ``cw_ival`` in ``drytrip.spice``).
+   * - L9
+     - With EN high through a supply ramp, the delay node starts at 0 V and
+       VALID follows VDD from about 0.25 V.
+     - Serious
+     - The delay capacitor is returned to VDD. VALID still rises before I has
+       settled while the loop is supply-limited near 0.7 V.
+     - Ramp bench, rows ``ramp_quiet`` (met) and ``ramp_settling`` (unmet,
+       in ``signoff/pending`` with its figure).
+   * - L10
+     - After the start-up lets go near 40% of I, the loop can sit at 10% to
+       25% of I, and VALID comes with I still 1.2% to 1.7% off.
+     - Serious
+     - The op-amp's bias floor removes the partial start, and ival is held
+       low until the start-up lets go.
+     - Rows ``settling_range`` and ``settling``, and the wake swept from
+       -40 C to 125 C at the sf and fs corners in the range crossings.
+   * - L11
+     - OT_PREV changed less than 1 us before VALID is lost.
+     - Minor
+     - The datasheet gives OT_PREV a hold time, and the sequencer meets it.
+     - Not covered yet. The sequencer and the datasheet stand in
+       ``signoff/pending``.
 
 Raised without a failing case
 -----------------------------

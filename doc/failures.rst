@@ -104,3 +104,57 @@ the slow corner, above the 120 C limit.
 The ratio was set on an ideal PTAT source, whose I was about 2% below the
 closed loop's. R_T2H was trimmed to 61 units, which lowers the trip by about
 4.7 C.
+
+VALID late when slow silicon is hot
+-----------------------------------
+
+The first start-up gave VALID 26.9 us after EN at ss, 1.08 V and 125 C
+(``signoff sim signoff/drytrip.toml wake --corner slow --at temp=125`` at
+commit 1bf171f), against the 20 us limit. A transient of that wake showed the
+start-up letting go at 13% of I, because its 50 nA pull-up was compared with a
+copy of the op-amp's bias, and I is largest when hot. The op-amp's whole bias
+came from I, so the loop then crept up for 13 us before it took off, and the
+fixed RC of 7.3 us followed.
+
+The start-up now senses I on its own mirror unit, lifts the op-amp's bias
+while it is on instead of pulling vbp directly, and the op-amp has a bias
+floor of its own. The same wake now gives 9.33 us at commit b1f38f7, and the
+loop settles to 1% within 5.3 us of EN at every process corner and both
+temperature ends. The design note on the wake-up gives the details.
+
+Limit cycle with a strong bias floor
+------------------------------------
+
+A bias floor of a 0.15/5 um PMOS, tried while sizing the floor, put the
+generator into a limit cycle at ff, 1.32 V and -40 C, with V(R_T1) swinging by
+more than its own value and the start-up turning on again every cycle. At
+-40 C the floor is large against I, so the op-amp's crossover moved up to
+where the core's own poles take the phase. The floor device is now 0.15/25 um,
+five times weaker. The loop bench gives 60.0 deg at the fast corner and the
+trip bench checks the ripple at the end of every wake.
+
+VALID before I has settled in a supply ramp
+-------------------------------------------
+
+With EN high while the supply ramps, the first delay node started at 0 V, so
+VALID followed VDD from about 0.25 V. Returning the delay capacitor to VDD
+fixed that part: in ``signoff sim signoff/drytrip.toml ramp --corner tt`` at
+commit ebe1fa8 the highest VALID level before its last rise is 48.6% of the
+supply. VALID still rises while the loop runs supply-limited near 0.7 V, with
+I 55% short of its settled value at the typical corner, because the
+comparator's reference falls with the supply. Three fixes were tried, each in
+a wake with the supply ramped over 100 us and EN high, at ss, 1.08 V, -40 C,
+at tt, 27 C, and at ff, 1.32 V, 125 C:
+
+* The delay capacitor returned to VDD, as above. The error of I at VALID was
+  41%, 55% and 21%.
+* A copy of the op-amp's output device held VALID off while the output stage
+  was off. In the ramp the output stage is not off but starved, so the error
+  stayed at 35%, 50% and 0.7%.
+* A copy of the op-amp's input-pair current held VALID off while the pair
+  was more than 10% out of balance. The error was 36%, 0.3% and 4.9%. At
+  -40 C the loop is supply-limited with its inputs nearly balanced.
+
+The first fix is kept, and the project row ``ramp_settling`` stays in the
+pending list with its figure. A supply detector with a threshold between the
+loop's lowest working supply and 1.08 V is the remaining fix.

@@ -14,11 +14,13 @@ zero state and then lets go:
 
 * A pull-up of six long PMOS devices in series (MU1 to MU6, gated by enb)
   charges the node ``start`` with about 50 nA.
-* MNC sinks a copy of I/4 from ``start``. The copy comes from a mirror unit of
-  its own (MSP into the diode MSD), so nothing else that biases the op-amp is
-  counted as PTAT current. The start-up therefore lets go once I exceeds about
-  200 nA, which lies between 30% and 60% of the settled current over the
-  process, supply and temperature range.
+* MNC sinks twice a copy of I/4 from ``start``. The copy comes from a mirror
+  unit of its own (MSP into the diode MSD), so nothing else that biases the
+  op-amp is counted as PTAT current. The start-up therefore lets go once I/2
+  exceeds the pull-up. The release point moves from a small share of I at
+  ss, 1.08 V and 125 C to a large one at ff, 1.32 V and -40 C with the
+  resistor at wcs, and the sizes keep the start-up released there with 40 nA
+  of extra pull-up added.
 * While ``start`` is high, the follower MFA lifts node A, so the op-amp sees
   A above B and drives vbp down itself, and the follower MSB lifts the
   op-amp's bias node ``itail``, so that the op-amp slews quickly even with
@@ -31,8 +33,8 @@ The op-amp is also given a small bias floor (MFL, a long PMOS from VDD into
 ``itail``, gated by enb). In the first cut the op-amp's whole bias came from
 I, so after the start-up let go at a small share of I the loop crept up at a
 rate set by that share and could sit at 10% to 25% of I for several
-microseconds. The floor is 40 nA at ss, 1.08 V and 125 C and about 0.3 uA at
-ff, 1.32 V and -40 C. A floor four times stronger made the loop ring into a
+microseconds. The floor is 0.11 uA at ss, 1.08 V and 125 C and 0.42 uA at
+ff, 1.32 V and -40 C (a lone 0.15/25 um PMOS with its drain at 0.3 V). A floor four times stronger made the loop ring into a
 limit cycle at -40 C, so its length keeps a margin against that. The floor
 raises the op-amp's tail and its output sink together, so the op-amp keeps
 its zero systematic offset.
@@ -53,39 +55,26 @@ before, with three changes:
 * A PMOS (M9, gated by ``ival``) pulls the delay node back to VDD as soon as
   ``ival`` falls, so any loss of the condition restarts the whole delay.
 * The delay capacitor is returned to VDD instead of VSS. The delay node then
-  rises with the supply, so VALID stays low while VDD ramps with EN already
-  high, instead of following VDD from about 0.25 V.
+  starts at the supply, so VALID no longer follows VDD from about 0.25 V when
+  the supply ramps with EN already high. VALID can still rise during such a
+  ramp before I has settled (see the known limit below).
 
 The delay is the rppd and cap_cmim product of about 4.5 us, against 7.3 us
-before. From the moment that the start-up lets go, the loop settles to 1% of
-I within 3.2 us at every process corner, supply and temperature end. The
-delay tracks the loop's own time constant over the resistor and capacitor
-corners, because the loop's crossover is set by R_T1 and the Miller
-capacitor, which are of the same kinds.
+before, and VALID rises when the delay node falls to the Schmitt trigger's low
+threshold. In the wakes run while the start-up was sized (tt, ss, ff, sf and
+fs, at -40 C and 125 C, with the resistor and capacitor corners), the loop
+settled to 1% of I within 3.5 us of the start-up letting go, and VALID came
+at least 2.2 us after that. The rows below, not this estimate, hold the
+margin.
 
 Results
 -------
 
-From ``signoff sim signoff/drytrip.toml`` on the schematic at commit b1f38f7:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - VALID time
-     - Settling error at the read
-   * - wake, tt
-     - 6.86 us
-     -
-   * - wake, fast
-     - 6.88 us
-     -
-   * - wake, slow at 125 C
-     - 9.33 us
-     -
-   * - sample, slow
-     -
-     - 0.16%
+The project rows ``valid_time_range``, ``quiet_until_valid_range``,
+``settling_range`` and ``settling_supply`` hold the VALID time and the
+settling at both ends of the temperature and supply ranges at every corner.
+The range crossings, including the sf and fs corners with a temperature sweep
+of the wake, are recorded in the range crossing notes.
 
 Known limit
 -----------
@@ -93,4 +82,6 @@ Known limit
 The supply ramp with EN high is not fully solved. With a 100 us ramp the
 loop can run supply-limited at 40% to 60% of I for tens of microseconds while
 the comparator's reference, which falls with the supply, is already met.
-VALID then rises before I has settled.
+VALID then rises before I has settled, and the project row ``ramp_settling``
+stays open. A supply detector with a threshold between the loop's lowest
+working supply and 1.08 V is the remaining fix.

@@ -140,12 +140,12 @@ C {lab_pin.sym} 980 800 0 0 {name=lu6g lab=enb}
 C {lab_pin.sym} 1020 830 0 1 {name=lu6d lab=start}
 C {lab_pin.sym} 1020 800 0 1 {name=lu6b lab=VDD}
 T {weak pull-up, about 50 nA at every corner} -60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNC l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNC l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l15 lab=start}
 C {lab_pin.sym} 1180 800 0 0 {name=l16 lab=sense}
 C {lab_pin.sym} 1220 830 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l18 lab=VSS}
-T {sinks the I/4 sense copy, so the start-up lets go near 200 nA} 1140 860 0 0 0.2 0.2 {}
+T {twice the sense copy, so the start-up lets go once I/2 exceeds the pull-up} 1140 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MSC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l19 lab=start}
 C {lab_pin.sym} 1380 800 0 0 {name=l20 lab=enb}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1220 970 0 1 {name=lfls lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=lflg lab=enb}
 C {lab_pin.sym} 1220 1030 0 1 {name=lfld lab=itail}
 C {lab_pin.sym} 1220 1000 0 1 {name=lflb lab=VDD}
-T {op-amp bias floor, 40 nA to 0.3 uA:
+T {op-amp bias floor, 0.11 uA to 0.42 uA:
 the op-amp no longer stalls in a partial start.
 Shorter L rings the loop at -40 C} 1140 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MVS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
