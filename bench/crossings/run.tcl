@@ -3,7 +3,7 @@
 set root [pwd]
 set config bench/crossings/crossings.toml
 set folder [file join $root build crossings]
-set corners {ss_cold_bcs ss_cold_wcs ff_hot_low ff_hot_wcs sf_cold sf_hot fs_cold fs_hot}
+set corners {ss_cold_bcs ss_cold_wcs ff_hot_low ff_hot_wcs sf_cold sf_hot fs_cold fs_hot ff_cold_high_wcs sf_cold_high_wcs}
 set parallel 4
 
 # List the runs: each block's shortest bench at every crossing
