@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below names the
+The plan was reviewed before any design work (cases R1 to R10). A second
+reading of the plan gave S1 and S2, and a review of the built schematic macro
+and of the plan for layout, model, sequencer and system run gave L1 to L11.
+The new start-up and VALID detection were then written up in the design note
+on the wake-up, and one reviewer who had only the specification and that note
+worked concrete cases through it (W1 to W5). Each finding below names the
 failing case, its severity, the fix that went into the design, and the test or
 run that covers it. A finding whose part is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -182,6 +187,49 @@ part stands in ``signoff/pending``.
      - The datasheet gives OT_PREV a hold time, and the sequencer meets it.
      - Not covered yet. The sequencer and the datasheet stand in
        ``signoff/pending``.
+   * - W1
+     - The start-up lets go when I/2 exceeds a MOS-set pull-up, so its release
+       point spreads six to one over the range. At ff and sf, 1.32 V, -40 C
+       with the resistor at wcs it might never let go, and VALID would never
+       rise.
+     - Serious
+     - MNC was doubled. At ff, 1.32 V, -40 C, wcs the start-up now lets go
+       with 40 nA of extra pull-up added, where the first sizing failed with
+       20 nA.
+     - Range crossings at ff and sf, 1.32 V, -40 C, wcs (wake, sample,
+       start-up and loop), recorded in the range crossing notes.
+   * - W2
+     - With EN high through a 100 us supply ramp, VALID rises while I is 40%
+       to 60% short, and the note claimed that VALID stays low in a ramp.
+     - Serious
+     - The note now states the limit. Three fixes were tried (design failure
+       notes). No fix is in the design yet.
+     - Ramp bench, row ``ramp_settling``, unmet and in ``signoff/pending``
+       with its figure.
+   * - W3
+     - The note's floor currents (40 nA to 0.3 uA) do not agree with a lone
+       device of that size.
+     - Minor
+     - Measured again on a lone 0.15/25 um PMOS: 0.11 uA to 0.42 uA. The
+       note is corrected.
+     - Loop bench at every corner and the crossings at ff and sf, 1.32 V,
+       -40 C, where the floor is largest against I.
+   * - W4
+     - The delay's margin over the settling is thin at the low resistor and
+       capacitor corners, and the Schmitt threshold also sets it.
+     - Minor
+     - No change. In the wakes run while sizing, VALID came at least 2.2 us
+       after I settled to 1%, including ss, 1.08 V, 125 C with res and cap
+       at bcs.
+     - Rows ``settling_range``, ``settling`` and ``settling_supply``, and
+       the range crossings with bcs passives.
+   * - W5
+     - The note's results did not cover its claims (no sf or fs, no
+       resistor corners, no settling figures).
+     - Minor
+     - The claims are held by project rows and the crossings instead of a
+       table in the note.
+     - The rows named in W4 and the range crossing notes.
 
 Raised without a failing case
 -----------------------------

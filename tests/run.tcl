@@ -417,6 +417,48 @@ wrnodev divider.ic
     expr {abs($mid - 0.9) < 1e-9 ? "ok" : "mid = $mid"}
 }
 
+puts "Testing selft.tcl"
+
+source [file join $root bench selft.tcl]
+
+# Write a small netlist case
+proc netlist_case {name text} {
+    global scratch
+    set path [file join $scratch selft $name.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+case selft-all-off {three units, all with selft=0} {
+    set path [netlist_case all_off "XQ1 a a 0 0 npn13G2 nx=1 selft=0\nXQ2 b b 0 0 npn13G2 nx=1 selft=0\nXQ3 c c 0 0 npn13G2 nx=1 selft=0\n"]
+    set result [selft::count $path]
+    expr {$result eq {3 0} ? "ok" : $result}
+}
+
+case selft-two-on {one unit with selft=1, one with none, one continued onto a second line} {
+    set path [netlist_case two_on "XQ1 a a 0 0 npn13G2 nx=1 selft=1\nXQ2 b b 0 0 npn13G2 le=0.9u we=0.07u\nXQ3 c c 0 0 npn13G2\n+ nx=1 selft=0\n* XQ4 d d 0 0 npn13G2\nXM1 d g 0 0 sg13_lv_nmos w=1u l=1u\n"]
+    set result [selft::count $path]
+    expr {$result eq {3 2} ? "ok" : $result}
+}
+
+case selft-capitals {names and parameters in capitals} {
+    set path [netlist_case capitals "XQ1 A A VSS VSS NPN13G2 NX=1 SELFT=0\nxq2 b b vss vss npn13g2 selft=1\n"]
+    set result [selft::count $path]
+    expr {$result eq {2 1} ? "ok" : $result}
+}
+
+case selft-no-npn-fails {a netlist without npn13G2 must fail} {
+    set path [netlist_case no_npn "XM1 d g 0 0 sg13_lv_nmos w=1u l=1u\n"]
+    expr {[catch {selft::count $path}] ? "ok" : "no error"}
+}
+
+case selft-missing-fails {a missing netlist must fail} {
+    expr {[catch {selft::count [file join $scratch selft none.spice]}] ? "ok" : "no error"}
+}
+
 # Report
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
