@@ -7,7 +7,7 @@ CONFIG := signoff/drytrip.toml
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist sim main signoff test clean
+.PHONY: all netlist layout sim main signoff test clean
 
 all: netlist
 
@@ -22,6 +22,14 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+layout: build/layout/core.gds
+
+# Magic returns 0 even when the script stops early, so the GDS is checked
+build/layout/core.gds: layout/core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	test -s $@
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -9,10 +9,4 @@ xgen VDD VSS en enb vbp a b itail base sns ival ptat
 
 * sense stage
 xsen VDD VSS en enb hys base sns sense
-
-* estimated wire loads
-cw_vbp vbp VSS 40f
-cw_a a VSS 10f
-cw_b b VSS 10f
-cw_base base VSS 10f
 .ends core
