@@ -5,7 +5,8 @@ set out [file join $root build layout]
 file mkdir $out
 snap internal
 
-# Start-up branch: name, type, w, l and the nets on D G S
+# Start-up branch: name, type (pmos, nmos or cmim), w, l and the nets on
+# D G S, or on the top and bottom plates of a cmim
 set startup {
   MU1 pmos 0.15 20  {pullup1 enb VDD}
   MU2 pmos 0.15 20  {pullup2 enb pullup1}
@@ -61,6 +62,7 @@ proc place {cell x y {orient 0}} {
 
 proc tie {x1 y1 x2 y2 {type p}} {
   rect ${type}sd $x1 $y1 $x2 $y2
+  rect m1 $x1 $y1 $x2 $y2
   rect ${type}sc [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}]
 }
 
@@ -243,7 +245,12 @@ set nend [expr {$x - 1.0}]
 # Start-up area at the right end of both rows
 set sx [expr {max($pend, $nend) + 3.0}]
 set cursor [dict create P $sx N $sx]
+set startcaps {}
 foreach {name type w l nets} $startup {
+  if {$type eq "cmim"} {
+    lappend startcaps [list $w $l {*}$nets]
+    continue
+  }
   set row [expr {$type eq "pmos" ? "P" : "N"}]
   set orient [expr {$l >= 8 ? ($row eq "P" ? 270 : 90) : 0}]
   set m [master $type $w $l]
@@ -273,6 +280,7 @@ foreach d $devices {
 }
 foreach s $straps { band_add C[lindex $s 0] [lindex $s 1] }
 band_add CN a
+foreach c $startcaps { foreach net [lrange $c 2 3] { band_add CN $net } }
 band_add CP first
 band_add CP vbp_amp
 dict set band CN [lsort [dict get $band CN]]
@@ -283,7 +291,7 @@ set spine {}
 foreach net [lsort -unique [concat {*}[dict values $band]]] {
   set count 0
   dict for {name nets} $band { if {$net in $nets} { incr count } }
-  if {$count > 1 || $net in $ports} { lappend spine $net }
+  if {$count > 1 || ($net in $ports && $net ne "VSS")} { lappend spine $net }
 }
 foreach net $ports {
   if {$net ni $spine && $net ni {VSS VDD}} { lappend spine $net }
@@ -596,19 +604,26 @@ foreach d $devices {
     set little [small $w $l]
     lassign [dict get $m G] gx gy
     if {$orient == 0} {
+      set reach [expr {max(abs($gy) - 0.05, max($w / 2.0 - 0.03, 0.145) + 0.22) + 0.15}]
       if {$little} {
-        foreach sign {1 -1} { ear $cx $cy $cx [expr {$cy + $sign * $gy}] m1 0.26 }
+        foreach sign {1 -1} {
+          ear $cx $cy $cx [expr {$cy + $sign * $gy}] m1 0.26 [expr {$reach + 0.15 - abs($gy)}]
+        }
       }
-      set gy [expr {$cy + ($row eq "P" ? -abs($gy) : abs($gy))}]
+      set outward [expr {$row eq "P" ? -1 : 1}]
       set gx [expr {$cx + $gx}]
-      set outward [expr {$gy > $cy ? 1 : -1}]
+      set gy [expr {$cy + $outward * abs($gy)}]
+      set jog 0.0
       if {$little && $gate eq "route"} {
-        set gy [expr {$gy + 0.1 * $outward}]
+        set gy [expr {$cy + $outward * $reach}]
         cut 1 $gx $gy
         ear $cx $cy $gx [expr {$gy - 0.15 * $outward}] m2 0.3 0.7
         set gy [expr {$gy + 0.4 * $outward}]
+        foreach {px py net} $pts {
+          if {abs($px - $gx) < 0.41} { set jog 0.7 }
+        }
       }
-      if {$gate eq "route"} { terminal $row $cx $cy $gx $gy $ng {} }
+      if {$gate eq "route"} { terminal $row $cx $cy $gx $gy $ng {} $jog }
     } elseif {$gate eq "route"} {
       set gx [expr {$cx - abs($gy)}]
       if {$little} {
@@ -645,6 +660,12 @@ for {set x [expr {$xr - 0.5}]} {$x < $xend} {set x [expr {$x + 4.0}]} {
 }
 stack [dict get $spinex VDD] $yprail1 3 5
 dict lappend used "spine VDD" $yprail1
+if {"VSS" in [dict get $band CN]} {
+  set x [expr {$xend + 0.5}]
+  vline m3 $x $ynrail [expr {[ty CN VSS] + 0.15}] 0.2
+  cut 3 $x [ty CN VSS]
+  use CN VSS $x
+}
 
 # Capacitors and the Miller zero resistor, right of everything else
 puts "core: capacitors"
@@ -694,6 +715,29 @@ vline m5 $xi $yca [expr {[ty CN a] + 0.15}] 0.6
 cut 4 $xi [ty CN a]
 use CN a $xi
 
+# Start-up capacitors right of CA, each with its own island
+set right [expr {$ccx + 15.6}]
+set x [expr {$cax + 10.6 + 1.0}]
+foreach c $startcaps {
+  lassign $c w l top bottom
+  set hw [expr {$w / 2.0 + 0.6}]
+  set hl [expr {$l / 2.0 + 0.6}]
+  set xi [expr {$x + 1.0}]
+  set xc [expr {$xi + 3.0 + $hw}]
+  set yc [expr {$ycn0 - 1.6 - $hl}]
+  place [dict get [master cmim $w $l] cell] $xc $yc
+  top_plate $xi $yc [expr {$xc - $w / 2.0 + 0.2}]
+  vline m5 $xi $yc [expr {[ty CN $top] + 0.15}] 0.6
+  cut 4 $xi [ty CN $top]
+  use CN $top $xi
+  set xb [expr {$xc + $hw - 0.8}]
+  vline m5 $xb [expr {$yc + $hl - 0.5}] [expr {[ty CN $bottom] + 0.15}] 0.6
+  cut 4 $xb [ty CN $bottom]
+  use CN $bottom $xb
+  set x [expr {$xc + $hw + 1.0}]
+  set right [expr {max($right, $x)}]
+}
+
 # Tracks, spine and the ring
 puts "core: tracks and spine"
 dict for {key xs} $used {
@@ -714,7 +758,7 @@ foreach net $spine {
   vline m5 [dict get $spinex $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] $y2 0.3
 }
 
-set width [expr {$ccx + 15.6 + 3.0}]
+set width [expr {$right + 3.0}]
 set height [expr {$ytop + 2.0}]
 foreach {x1 y1 x2 y2} [list 0 0 $width 1.0 0 [expr {$height - 1.0}] $width $height \
     0 0 1.0 $height [expr {$width - 1.0}] 0 $width $height] {
