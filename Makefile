@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist sim main signoff test crossings clean
+.PHONY: all netlist layout sim main signoff test crossings clean
 
 all: netlist
 
@@ -23,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+layout: build/layout/core.gds
+
+# Magic returns 0 even when the script stops early, so the GDS is checked
+build/layout/core.gds: layout/core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	test -s $@
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
