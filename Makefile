@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist layout sim main signoff test crossings clean
+.PHONY: all netlist layout extracted sim main signoff test crossings clean
 
 all: netlist
 
@@ -31,6 +31,14 @@ build/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
 	test -s $@
+
+# Magic's netlist with the schematic's self-heating setting, which the
+# configurations simulate in its place
+extracted: build/layout/core_selft.spice
+
+build/layout/core_selft.spice: build/layout/core.gds layout/selft.tcl layout/extract.toml $(NETLISTS) spice/core.spice
+	signoff extract layout/extract.toml core
+	tclsh layout/selft.tcl build/extracted/core.spice $@
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -30,12 +30,12 @@ cw_ival ival 0 20f
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 rvt vt 0 1meg
 
-.save v(xcore.a) v(xcore.b) v(vbp) v(vbp_amp) v(xcore.xgen.q2) v(xcore.xgen.start) v(vt) i(vinj) i(vdd)
+.save v(xcore.a) v(xcore.b) v(vbp) v(vbp_amp) v(xcore.q2) v(xcore.xgen.start) v(vt) i(vinj) i(vdd)
 
 .control
 echo loop: operating point
 op
-let share = 100*(v(xcore.b)-v(xcore.xgen.q2))/(v(vt)*ln(8))
+let share = 100*(v(xcore.b)-v(xcore.q2))/(v(vt)*ln(8))
 echo loop: V(R_T1) is $&share % of VT ln 8
 let start = v(xcore.xgen.start)
 if share < 50

@@ -8,9 +8,9 @@ ven en_src 0 pwl(0 0 100u {vdd} 160u {vdd} 160.02u 0)
 votp otp_src 0 0
 
 .control
-save v(en_pin) v(valid) v(ot) i(vmacro) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) i(vmacro) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 20n 200u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 
 * hand the waveforms to the wake post script
 set wr_singlescale

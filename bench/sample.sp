@@ -17,9 +17,9 @@ alterparam otp_level=0
 alterparam quick=0
 reset
 option temp=98
-save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 30u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 wrdata sample1.txt v(en_pin) v(valid) v(ot) irt1
 echo "t_en = 2e-6" > sample1.windows
 echo "t_end = 30e-6" >> sample1.windows
@@ -30,9 +30,9 @@ alterparam otp_level=0
 alterparam quick=0
 reset
 option temp=122
-save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 30u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 wrdata sample2.txt v(en_pin) v(valid) v(ot) irt1
 echo "t_en = 2e-6" > sample2.windows
 echo "t_end = 30e-6" >> sample2.windows
@@ -43,9 +43,9 @@ alterparam otp_level=1
 alterparam quick=0
 reset
 option temp=106
-save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 30u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 wrdata sample3.txt v(en_pin) v(valid) v(ot) irt1
 echo "t_en = 2e-6" > sample3.windows
 echo "t_end = 30e-6" >> sample3.windows
@@ -56,9 +56,9 @@ alterparam otp_level=1
 alterparam quick=0
 reset
 option temp=74
-save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 30u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 wrdata sample4.txt v(en_pin) v(valid) v(ot) irt1
 echo "t_en = 2e-6" > sample4.windows
 echo "t_end = 30e-6" >> sample4.windows
@@ -69,9 +69,9 @@ alterparam otp_level=1
 alterparam quick=1
 reset
 option temp=122
-save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 48u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 wrdata sample5.txt v(en_pin) v(valid) v(ot) irt1
 echo "t_en = 20.1e-6" > sample5.windows
 echo "t_end = 48e-6" >> sample5.windows

@@ -33,7 +33,7 @@ xrival_e ival_sense_e 0 0 rppd w=0.5e-6 l=480e-6 m=1 b=0
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 rvt vt 0 1meg
 
-.save v(xcore_r.b) v(xcore_r.xgen.q2) v(xcore_e.b) v(xcore_e.xgen.q2) v(vt)
+.save v(xcore_r.b) v(xcore_r.q2) v(xcore_e.b) v(xcore_e.q2) v(vt)
 + i(vival_r) i(vival_e) v(en_e) v(vdd_r)
 
 .control
@@ -41,8 +41,8 @@ echo startup: transient, supply ramp and EN edge
 tran 20n 130u
 
 let ln8 = ln(8)
-let rt1_ramp_v = v(xcore_r.b) - v(xcore_r.xgen.q2)
-let rt1_edge_v = v(xcore_e.b) - v(xcore_e.xgen.q2)
+let rt1_ramp_v = v(xcore_r.b) - v(xcore_r.q2)
+let rt1_edge_v = v(xcore_e.b) - v(xcore_e.q2)
 meas tran vt_end find v(vt) at=125u
 meas tran rt1_ramp find rt1_ramp_v at=125u
 meas tran rt1_edge find rt1_edge_v at=125u

@@ -96,9 +96,9 @@ proc sweep::wake {name points} {
     foreach point $points {
         lassign $point label temp vdd
         append control "alterparam vdd=$vdd\nreset\noption temp=$temp\n"
-        append control "save v(valid) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)\ntran 20n 40u\n"
+        append control "save v(valid) v(xdut.xcore.b) v(xdut.xcore.q2)\ntran 20n 40u\n"
         append control "let valid_end = v(valid)\[length(v(valid))-1\]\n"
-        append control "let rt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)\n"
+        append control "let rt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)\n"
         append control "meas tran rt1_high max rt1 from=30u to=40u\n"
         append control "meas tran rt1_low min rt1 from=30u to=40u\n"
         append control "meas tran rt1_mean avg rt1 from=30u to=40u\n"

@@ -8,9 +8,9 @@ ven en_src 0 pwl(0 0 20u 0 20.02u {vdd} 60u {vdd} 60.02u 0)
 votp otp_src 0 0
 
 .control
-save v(en_pin) v(valid) v(ot) i(vmacro) v(xdut.xcore.b) v(xdut.xcore.xgen.q2)
+save v(en_pin) v(valid) v(ot) i(vmacro) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 100u
-let irt1 = v(xdut.xcore.b) - v(xdut.xcore.xgen.q2)
+let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 
 * hand the waveforms to the post script
 set wr_singlescale

@@ -14,10 +14,13 @@ set startup {
   MU4 pmos 0.15 20  {pullup4 enb pullup3}
   MU5 pmos 0.15 20  {pullup5 enb pullup4}
   MU6 pmos 0.15 20  {start enb pullup5}
-  MNC nmos 1    8   {start itail VSS}
+  MSP pmos 0.5  20  {sense vbp VDD}
+  MFL pmos 0.15 25  {itail enb VDD}
+  MSD nmos 1    8   {sense sense VSS}
+  MNC nmos 2    8   {start sense VSS}
   MSC nmos 0.3  0.5 {start enb VSS}
-  MST nmos 0.3  4   {vbp start start_tail}
-  MSE nmos 0.5  0.5 {start_tail en VSS}
+  MSB nmos 0.3  2   {VDD start itail}
+  MVS nmos 0.3  0.5 {ival start VSS}
   MFA nmos 0.15 2   {VDD start a}
 }
 
@@ -263,7 +266,7 @@ set mosend [expr {max([dict get $cursor P], [dict get $cursor N])}]
 
 # Band nets
 set rail [dict create P VDD N VSS]
-set band [dict create A {q2 a sns base b} B {mid} CN {} CP {}]
+set band [dict create A {sns base q2 a b} B {mid} CN {} CP {}]
 proc band_add {name net} {
   global band
   if {$net ni [dict get $band $name]} { dict lappend band $name $net }
@@ -283,8 +286,22 @@ band_add CN a
 foreach c $startcaps { foreach net [lrange $c 2 3] { band_add CN $net } }
 band_add CP first
 band_add CP vbp_amp
-dict set band CN [lsort [dict get $band CN]]
-dict set band CP [lsort [dict get $band CP]]
+# Logic nets and the base of Qs move while the loop runs (hys toggles at
+# VALID), so they take the first tracks, apart from the bias and loop nets.
+# Their coupling to itail, first and b disturbed I by 4% at the VALID edge.
+set switching {en enb hys sns base}
+proc quiet_order {nets} {
+  global switching
+  set loud {}
+  set quiet {}
+  foreach net [lsort $nets] {
+    if {$net in $switching} { lappend loud $net } else { lappend quiet $net }
+  }
+  return [list $loud $quiet]
+}
+foreach name {CN CP} {
+  dict set band $name [concat {*}[quiet_order [dict get $band $name]]]
+}
 
 # Nets in more than one band, and the ports, run in the spine
 set spine {}
@@ -296,7 +313,10 @@ foreach net [lsort -unique [concat {*}[dict values $band]]] {
 foreach net $ports {
   if {$net ni $spine && $net ni {VSS VDD}} { lappend spine $net }
 }
-if {"VDD" ni $spine} { lappend spine VDD }
+
+# Put VDD between the logic and the quiet nets of the spine as a shield
+lassign [quiet_order [lsearch -all -inline -not -exact $spine VDD]] loud quiet
+set spine [concat $loud VDD $quiet]
 set spinex [dict create]
 set i 0
 foreach net $spine {
@@ -412,10 +432,12 @@ for {set k 0} {$k < 6} {incr k} {
 
 # Band A: collector tracks of the array and of Qs
 set array_top [expr {max($ay + $array_h, $qy + 6 * 7.11 + 2 * $gap)}]
-set i 0
+# The sense nets move when the hysteresis switch toggles, so three empty
+# tracks keep them off the ends of R_T1 (b, q2) and the op-amp input (a).
+set y [expr {$array_top + 1.2}]
 foreach net [dict get $band A] {
-  dict set tracky "A $net" [expr {$array_top + 1.2 + $i * 0.7}]
-  incr i
+  dict set tracky "A $net" $y
+  set y [expr {$y + ($net eq "base" ? 2.8 : 0.7)}]
 }
 for {set i 1} {$i <= 12} {incr i} {
   set x [expr {[ucx $i] + 2.0}]
@@ -534,6 +556,12 @@ foreach name {CN CP} {
   foreach net [dict get $band $name] {
     dict set tracky "$name $net" $y
     set y [expr {$y + 0.7}]
+
+    # Leave two empty tracks after the last logic net
+    set rest [lrange [dict get $band $name] [expr {[lsearch -exact [dict get $band $name] $net] + 1}] end]
+    if {$net in $switching && [llength $rest] && [lindex $rest 0] ni $switching} {
+      set y [expr {$y + 1.4}]
+    }
   }
   set y [expr {$y + 0.3}]
 }

@@ -5,7 +5,7 @@
 
 * PTAT loop
 xamp VDD VSS en enb b a itail vbp_amp opamp
-xgen VDD VSS en enb vbp a b itail base sns ival ptat
+xgen VDD VSS en enb vbp a b itail base sns ival q2 ptat
 
 * sense stage
 xsen VDD VSS en enb hys base sns sense

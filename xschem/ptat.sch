@@ -16,6 +16,7 @@ C {iopin.sym} -400 350 0 0 {name=p8 lab=itail}
 C {opin.sym} -400 400 0 0 {name=p9 lab=base}
 C {opin.sym} -400 450 0 0 {name=p10 lab=sns}
 C {opin.sym} -400 500 0 0 {name=p11 lab=ival}
+C {opin.sym} -400 550 0 0 {name=p12 lab=q2}
 T {mirror array, unit I/4} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1[3:0] l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lm0s lab=VDD}
