@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist layout extracted sim main signoff test crossings clean
+.PHONY: all netlist layout extracted picture sim main signoff test crossings clean
 
 all: netlist
 
@@ -40,17 +40,21 @@ build/layout/core_selft.spice: build/layout/core.gds layout/selft.tcl layout/ext
 	signoff extract layout/extract.toml core
 	tclsh layout/selft.tcl build/extracted/core.spice $@
 
-sim: netlist
+# The committed picture of the drawn core
+picture: build/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+sim: netlist extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-main: netlist
+main: netlist extracted
 	signoff sim $(CONFIG) trip --corner tt --samples 0
 
-signoff: netlist
+signoff: netlist extracted
 	signoff run $(CONFIG)
 
 # Run outside CI; the results go into doc/crossings.rst
-crossings: netlist
+crossings: netlist extracted
 	tclsh bench/crossings/run.tcl
 
 test: netlist
