@@ -125,8 +125,11 @@ part stands in ``signoff/pending``.
      - The extracted npn units lose ``selft=0``, and the kit's self-heating
        network gives NaN at zero current and at -40 C.
      - Serious
-     - Waits for the drawn core.
-     - Not covered yet. The drawn core stands in ``signoff/pending``.
+     - The project simulates its own extracted netlist, Magic's netlist with
+       ``selft=0`` set on every npn13G2 unit by ``make extracted``.
+     - Bench ``selft`` on the core netlist as simulated (row
+       ``self_heating_off``), and every bench of both configurations on the
+       extracted core, the trip bench's wakes at -40 C among them.
    * - L3
      - The loop's stability is measured on the schematic only, and no row
        sees a generator that rings at the end of a wake.
@@ -134,7 +137,8 @@ part stands in ``signoff/pending``.
      - The op-amp output (vbp_amp) and the mirror gate line (vbp) are
        separate ports of the core, so the loop bench breaks the loop between
        them on the core as drawn.
-     - Loop bench on the core (row ``loop_stability``), and the trip bench's
+     - Loop bench on the extracted core at every corner (the core's own
+       configuration, row ``loop_stability``), and the trip bench's
        peak-to-peak of V(R_T1) over the end of each wake (rows ``ripple``
        and ``ripple_mismatch``).
    * - L4
@@ -148,8 +152,9 @@ part stands in ``signoff/pending``.
      - Minor
      - The project's own rule check counts only p+ active under a contact
        that reaches VSS, with Euclidean distances.
-     - The rule-check tests on generated layouts (``make test``). The run on
-       the drawn core waits for the layout.
+     - Bench ``rules`` on the drawn core (row ``latchup_ties`` and the three
+       spacing rows), its tests on generated layouts (``make test``), and the
+       planted fault that drops the ties between the groups.
    * - L6
      - The system run passes with OT_PREV stuck low.
      - Minor

@@ -158,3 +158,34 @@ at tt, 27 C, and at ff, 1.32 V, 125 C:
 The first fix is kept, and the project row ``ramp_settling`` stays in the
 pending list with its figure. A supply detector with a threshold between the
 loop's lowest working supply and 1.08 V is the remaining fix.
+
+Extracted core stopped at its operating point
+---------------------------------------------
+
+The first loop bench on the extracted core (``signoff sim signoff/core.toml
+loop --corner tt``) stopped at its operating point with the temperature
+limiting function receiving NaN. Magic's netlist carries none of the
+schematic's ``selft=0``, so its 202 npn13G2 units (with the dummies) ran with
+the kit's default self-heating, whose network gives NaN at zero current. The
+project now simulates its own extracted netlist: ``make extracted`` takes
+Magic's netlist and sets ``selft=0`` on every npn13G2 unit, and the bench
+``selft`` counts the units without it in the netlist as simulated (row
+``self_heating_off``). The loop bench then gave 67.7 deg at tt.
+
+PTAT current kicked at the VALID edge on the drawn core
+-------------------------------------------------------
+
+On the first extracted core, ``signoff sim signoff/drytrip.toml wake --corner
+tt`` gave a settling error of 7.8% at 125 C and 1.32 V, and the sample bench
+5.6% at the slow corner, all met on the schematic. At VALID, hys switches
+the hysteresis switch in 2 ns. The layout ran hys beside the op-amp's bias
+line ``itail`` (10 fF) and its first-stage output (4 fF), and the sense nets
+``base`` and ``sns`` beside ``b``, ``q2`` and ``a`` (12 fF to 16 fF), so the
+edge pulled the op-amp's bias down and kicked both ends of R_T1.
+
+Three changes fixed it. The layout script gives the switching nets (en, enb,
+hys, sns and base) the first tracks of each band and of the spine, with VDD or
+empty tracks between them and the loop's nets. The hys driver in ``en_buf``
+uses long devices, so its edge takes about 100 ns. The worst settling error
+on the extracted core then fell to 0.45% in the wake bench at tt and 0.80% in
+the sample bench at the slow corner at 1.32 V.

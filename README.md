@@ -2,7 +2,9 @@
 
 drytrip is an untrimmed over-temperature detector hard macro for IHP SG13G2, placed at the power amplifier of a 2.4 GHz radio SoC. OT is asserted when the die rises past 110 C and released near 90 C. The macro draws a few microamps while awake and almost nothing in power-down, because the radio firmware duty-cycles it.
 
-A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 devices (16 and 128 unit devices) and a two-stage Miller op-amp. A copy of I flows into R_T2 at the base of a sensing npn13G2 (Qs, four units). I·R_T2 rises with temperature while the VBE of Qs falls, so Qs turns on near 110 C and pulls its collector (sns) low against a PMOS load of I/4. An NMOS switch shorts the low segment of R_T2 while OT is low. It opens once OT is high, which raises the base voltage by about 15% and holds OT down to about 90 C. A current comparator on a second copy of I, followed by an RC delay, gives VALID once I has settled. Schmitt buffers drive OT and VALID, and power-down clamps every internal node.
+A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 devices (16 and 128 unit devices) and a two-stage Miller op-amp. A copy of I flows into R_T2 at the base of a sensing npn13G2 (Qs, four units). I·R_T2 rises with temperature while the VBE of Qs falls, so Qs turns on near 110 C and pulls its collector (sns) low against a PMOS load of I/4. An NMOS switch shorts the low segment of R_T2 while OT is low. It opens once OT is high, which raises the base voltage by about 15% and holds OT down to about 90 C. A start-up branch lifts the op-amp's input and bias until a copy of I passes a small pull-up, and the op-amp has a small bias floor of its own, so the loop comes up in a few microseconds at every corner. A current comparator on a second copy of I, held off until the start-up lets go and followed by an RC delay, gives VALID once I has settled. Schmitt buffers drive OT and VALID, and power-down clamps every internal node. The design note on the wake-up (`doc/wakeup.rst`) describes the start-up and VALID in full.
+
+The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl script, with the 144 npn units of the pair as a 3×3 common centroid of 4×4 groups and substrate ties between the groups. Every bench simulates the extracted core.
 
 ```
  EN --> en_buf --> en, enb --> every clamp, start-up enable
@@ -68,10 +70,22 @@ Run the project's own tests (the post-processing measurements of the wake and sa
 
     make test
 
+Draw the core, extract it, and draw its picture (`doc/core_layout.png`):
+
+    make layout
+    make extracted
+    make picture
+
+`make extracted` has `signoff extract` write Magic's netlist of the core, then sets `selft=0` on every npn13G2 unit (`layout/selft.tcl`), as the schematic does. The kit's npn13G2 model has self-heating on by default, and its self-heating network returns NaN at zero current, so the configurations simulate this netlist. The bench `selft` checks the setting in the netlist that is simulated.
+
 Run one bench at one corner while you work on a block, or the whole sign-off:
 
     make sim BENCH=wake CORNER=fast
     make signoff
+
+Run the block benches at the crossings of the specification's ranges that the three corners skip (outside CI, about 20 minutes on 8 cores). The results go into the range crossing notes (`doc/crossings.rst`):
+
+    make crossings
 
 ## Rule checks on the drawn core
 
@@ -97,8 +111,9 @@ A place is one merged patch between facing edges, so two wide lines facing each 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: opamp, ptat, sense, valid_cmp, schmitt, en_buf |
+| `layout/` | The core's Magic script, the self-heating setting of its extracted netlist, the extraction configuration and the picture script |
 | `spice/` | Hand-written levels above the leaves: core and drytrip |
-| `bench/` | ngspice testbenches, the shared harness, the sweep command, the Tcl post-processing and the layout rule script |
-| `signoff/` | Sign-off configuration, the locked specification rows and the pending list |
-| `tests/` | Tests of the post-processing measurements and of the layout rule script, with the generators of their cases |
-| `doc/` | Design review table and design failure notes |
+| `bench/` | ngspice testbenches, the shared harness, the sweep command, the Tcl post-processing, the self-heating check, the layout rule script and the range crossing run |
+| `signoff/` | Sign-off configurations of the macro and of the drawn core, the locked specification rows and the pending list |
+| `tests/` | Tests of the post-processing measurements, the self-heating check and the layout rule script, with the generators of their cases, and the planted faults |
+| `doc/` | Design review table, design failure notes, the wake-up design note, the range crossing notes and the core picture |
