@@ -118,9 +118,9 @@ fixed RC of 7.3 us followed.
 
 The start-up now senses I on its own mirror unit, lifts the op-amp's bias
 while it is on instead of pulling vbp directly, and the op-amp has a bias
-floor of its own. The same wake now gives 9.33 us at commit b1f38f7, and the
-loop settles to 1% within 5.3 us of EN at every process corner and both
-temperature ends. The design note on the wake-up gives the details.
+floor of its own. The same wake gave 9.33 us at commit b1f38f7 on the
+schematic, and 13.5 us on the extracted core in the CI sign-off run of
+commit fee5faf. The design note on the wake-up gives the details.
 
 Limit cycle with a strong bias floor
 ------------------------------------
@@ -156,14 +156,16 @@ at tt, 27 C, and at ff, 1.32 V, 125 C:
   -40 C the loop is supply-limited with its inputs nearly balanced.
 
 The first fix is kept, and the project row ``ramp_settling`` stays in the
-pending list with its figure. A supply detector with a threshold between the
+pending list with its figure. On the extracted core, in the CI sign-off run
+of commit fee5faf, the error is 1.3% at the slow corner, 1.6% at tt and 20.9%
+at the fast corner. A supply detector with a threshold between the
 loop's lowest working supply and 1.08 V is the remaining fix.
 
 Extracted core stopped at its operating point
 ---------------------------------------------
 
 The first loop bench on the extracted core (``signoff sim signoff/core.toml
-loop --corner tt``) stopped at its operating point with the temperature
+loop --corner tt`` at commit 5ddbd7a) stopped at its operating point with the temperature
 limiting function receiving NaN. Magic's netlist carries none of the
 schematic's ``selft=0``, so its 202 npn13G2 units (with the dummies) ran with
 the kit's default self-heating, whose network gives NaN at zero current. The
@@ -175,8 +177,8 @@ Magic's netlist and sets ``selft=0`` on every npn13G2 unit, and the bench
 PTAT current kicked at the VALID edge on the drawn core
 -------------------------------------------------------
 
-On the first extracted core, ``signoff sim signoff/drytrip.toml wake --corner
-tt`` gave a settling error of 7.8% at 125 C and 1.32 V, and the sample bench
+On the first extracted core (commit 775a7b9 with the start-up of the
+schematic added), ``signoff sim signoff/drytrip.toml wake --corner tt`` gave a settling error of 7.8% at 125 C and 1.32 V, and the sample bench
 5.6% at the slow corner, all met on the schematic. At VALID, hys switches
 the hysteresis switch in 2 ns. The layout ran hys beside the op-amp's bias
 line ``itail`` (10 fF) and its first-stage output (4 fF), and the sense nets
@@ -186,6 +188,6 @@ edge pulled the op-amp's bias down and kicked both ends of R_T1.
 Three changes fixed it. The layout script gives the switching nets (en, enb,
 hys, sns and base) the first tracks of each band and of the spine, with VDD or
 empty tracks between them and the loop's nets. The hys driver in ``en_buf``
-uses long devices, so its edge takes about 100 ns. The worst settling error
-on the extracted core then fell to 0.45% in the wake bench at tt and 0.80% in
-the sample bench at the slow corner at 1.32 V.
+uses long devices, so its edge takes about 100 ns. In the CI sign-off run of
+commit fee5faf the worst settling error on the extracted core is 0.45% in the
+wake bench and 0.80% in the sample bench (slow corner, 1.32 V).

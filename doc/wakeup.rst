@@ -19,8 +19,10 @@ zero state and then lets go:
   op-amp is counted as PTAT current. The start-up therefore lets go once I/2
   exceeds the pull-up. The release point moves from a small share of I at
   ss, 1.08 V and 125 C to a large one at ff, 1.32 V and -40 C with the
-  resistor at wcs, and the sizes keep the start-up released there with 40 nA
-  of extra pull-up added.
+  resistor at wcs. There, a wake of the macro still let go with a 40 nA
+  source added to the pull-up, where the first sizing (MNC of one unit)
+  failed with 20 nA. Both wakes were decks run outside the project while
+  sizing.
 * While ``start`` is high, the follower MFA lifts node A, so the op-amp sees
   A above B and drives vbp down itself, and the follower MSB lifts the
   op-amp's bias node ``itail``, so that the op-amp slews quickly even with

@@ -33,24 +33,43 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 
 ## Results
 
-Every figure below is from the `signoff run signoff/drytrip.toml` that `.ci/run` made in a clean clone of commit 0f3f91d, on the schematic netlists (no layout is drawn yet), with estimated wire loads. The worst corner is named. The rows of parts not built yet (the model, the sequencer and its flow) stand in `signoff/pending` with their reason.
+Every figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit fee5faf. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The worst corner is named. The rows of parts not built yet (the model, the sequencer and its flow) stand in `signoff/pending` with their reason, and so do the two rows that are not met.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | trip_rise, rising trip | 100 C to 120 C | 110.9 C to 113.1 C | slow |
-| trip_rise_mismatch, rising trip in 30 samples | 96 C to 124 C | 105.9 C to 116.1 C | sample 7 |
-| trip_sigma (stretch), sigma of the rising trip | at most 3 C | 2.63 C | tt |
+| trip_rise_mismatch, rising trip in 30 samples | 96 C to 124 C | 101.4 C to 117.6 C | sample 18 |
+| trip_sigma (stretch), sigma of the rising trip | at most 3 C | 3.41 C, not met | tt |
 | hysteresis, rising less falling trip | 15 C to 25 C | 20.25 C to 20.75 C | slow |
 | supply_shift, rising trip over 1.08 V to 1.32 V | at most 3 C | 0.25 C | tt |
 | function_tt, wrong OT readings | 0 | 0 | tt |
 | function, wrong OT readings (five wakes) | 0 | 0 | 0 at every corner |
-| settling, error of I from VALID to the OT read | at most 1% | 0.22% | fast |
-| valid_time, EN edge to VALID | at most 20 us | 16.3 us | fast |
-| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.2% | fast |
-| idd_on, enabled supply current | at most 7 uA | 3.30 uA | tt |
-| idd_pd, power-down supply current | at most 300 nA | 124 nA | fast |
-| loop_stability, phase margin | at least 45 deg | 57.3 deg | fast |
+| settling, error of I from VALID to the OT read | at most 1% | 0.68% | fast |
+| valid_time, EN edge to VALID | at most 20 us | 10.5 us | slow |
+| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 48.9% | fast |
+| idd_on, enabled supply current | at most 7 uA | 4.37 uA | tt |
+| idd_pd, power-down supply current | at most 300 nA | 148 nA | fast |
+| loop_stability, phase margin | at least 45 deg | 57.4 deg | fast |
 | startup, V(R_T1) against VT ln 8 | 90% to 110% | 104.7% | fast |
+
+The project's own rows of the same run:
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| valid_time_range, EN edge to VALID at -40 C and 125 C, 1.08 V and 1.32 V | at most 20 us | 13.5 us | slow, 125 C, 1.08 V |
+| quiet_until_valid_range, the same points | at most 50% of VDD | 49.8% | tt, -40 C, 1.08 V |
+| settling_range, the same points | at most 1% | 0.45% | tt, 125 C, 1.32 V |
+| settling_supply, sample bench at 1.08 V and 1.32 V | at most 1% | 0.80% | slow, 1.32 V |
+| ramp_quiet, highest OT or VALID before VALID in a 100 us supply ramp with EN high | at most 50% of VDD | 50.0% (49.998%) | fast |
+| ramp_settling, error of I from VALID to the read in that ramp | at most 1% | 1.3% to 20.9%, not met | fast |
+| ripple and ripple_mismatch, peak-to-peak of V(R_T1) over the end of each trip-bench wake | at most 0.5% | below 0.0001% | every corner and sample |
+| self_heating_off, npn13G2 units simulated without selft=0 | 0 | 0 | tt |
+| latchup_ties, N+ areas beyond 20 um of a contacted VSS tie (worst distance 12.0 um) | 0 | 0 | layout |
+| metal1_wide_spacing, metal2to5_wide_spacing, topmetal2_wide_spacing | 0 | 0 | layout |
+
+The core's own configuration (`signoff/core.toml`) passed in the same run: DRC zero, LVS matched, and a phase margin of 57.4 deg to 75.3 deg on the extracted core. The drawn core measures 39,628 um2. Both planted faults (the VALID delay capacitor returned to VSS, and the npn array's ties left out between the groups) were caught.
+
+The trip sigma was 2.63 C in the last run on the schematic. The extracted netlist lists its devices in another order, so the same 30 seeds give other draws. An operating point of the schematic core at tt, 1.2 V and 110 C, taken for seeds 1 to 30 by a deck outside the project on the netlists of commits 1bf171f and fee5faf, gives the same spread of V(R_T1) (1.86%) for the first start-up and the present one, so the change is in the draws and not in the circuit. The plan's own budget for this sigma is 3.6 C.
 
 The falling trips of the same run are 90.4 C (tt), 92.4 C (slow) and 90.6 C (fast). The sweeps step by 0.25 C and OT switches within one step, so each trip is known to about 0.13 C, and the supply shift of 0.25 C is one step.
 
