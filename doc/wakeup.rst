@@ -13,7 +13,9 @@ state (vbp at VDD, A and B at VSS). The start-up branch in ``ptat`` leaves the
 zero state and then lets go:
 
 * A pull-up of six long PMOS devices in series (MU1 to MU6, gated by enb)
-  charges the node ``start`` with about 50 nA.
+  charges the node ``start`` with 48 nA at tt, 1.2 V, 27 C, 23 nA at ss,
+  1.08 V, 125 C and 88 nA at ff, 1.32 V, -40 C (the six devices alone, with
+  the drain at 0.2 V).
 * MNC sinks twice a copy of I/4 from ``start``. The copy comes from a mirror
   unit of its own (MSP into the diode MSD), so nothing else that biases the
   op-amp is counted as PTAT current. The start-up therefore lets go once I/2

@@ -140,7 +140,7 @@ C {lab_pin.sym} 1020 770 0 1 {name=lu6s lab=pullup5}
 C {lab_pin.sym} 980 800 0 0 {name=lu6g lab=enb}
 C {lab_pin.sym} 1020 830 0 1 {name=lu6d lab=start}
 C {lab_pin.sym} 1020 800 0 1 {name=lu6b lab=VDD}
-T {weak pull-up, about 50 nA at every corner} -60 860 0 0 0.2 0.2 {}
+T {six long devices in series: 23 nA to 88 nA over the corners} -60 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNC l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l15 lab=start}
 C {lab_pin.sym} 1180 800 0 0 {name=l16 lab=sense}
