@@ -188,6 +188,8 @@ edge pulled the op-amp's bias down and kicked both ends of R_T1.
 Three changes fixed it. The layout script gives the switching nets (en, enb,
 hys, sns and base) the first tracks of each band and of the spine, with VDD or
 empty tracks between them and the loop's nets. The hys driver in ``en_buf``
-uses long devices, so its edge takes about 100 ns. In the CI sign-off run of
+uses long devices, so hys now falls in 26 ns to 38 ns instead of 2 ns (90% to
+10%, in wakes of the schematic macro at 125 C at each corner, run outside the
+project at commit 1296241). In the CI sign-off run of
 commit fee5faf the worst settling error on the extracted core is 0.45% in the
 wake bench and 0.80% in the sample bench (slow corner, 1.32 V).

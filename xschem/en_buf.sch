@@ -50,8 +50,8 @@ C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VALID}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VSS}
 T {hys = NOT OT_PREV before VALID, NOT OT after.
-Long devices slow the edge of hys to about 100 ns: a fast edge couples
-through the switch into the interleaved resistor row and kicks R_T1.} 0 180 0 0 0.2 0.2 {}
+Long devices slow the fall of hys from 2 ns to 26 ns to 38 ns: a fast edge
+couples through the switch into the interleaved resistor row and kicks R_T1.} 0 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 lab=hys}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=OT_PREV}

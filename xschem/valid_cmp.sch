@@ -66,8 +66,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1[1:0] model=cap_cmim w=40e-6 l=40
 C {lab_pin.sym} 600 270 0 1 {name=l33 lab=dly}
 C {lab_pin.sym} 600 330 0 1 {name=l34 lab=VDD}
 T {4.9 pF, RC 4.5 us. Returned to VDD so that
-dly rises with the supply and VALID stays low
-through a ramp with EN high} 560 360 0 0 0.2 0.2 {}
+dly starts at the supply and VALID no longer
+follows VDD in a ramp with EN high} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M8 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=en}
