@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench post waveform.tcl]
 source [file join $root bench system netlist.tcl]
 source [file join $root bench system judge.tcl]
+source [file join $root bench system system.tcl]
 source [file join $root tests scratch.tcl]
 ::tcltest::configure -verbose {pass error}
 
@@ -193,6 +194,126 @@ test case-other "a temperature without a reading fails" -body {
 test case-garbled "a temperature that is not a number fails" -body {
     system::reading_case 1o6
 } -returnCodes error -match glob -result "temperature 1o6 is not a number"
+
+# Clock corners
+# The pulse source that the PWL stands for: low until a quarter period, a
+# 2 ns rise, high until three quarters, a 2 ns fall.
+proc trapezoid {time period vdd} {
+    set phase [expr {fmod($time, $period)}]
+    set rise [expr {0.25 * $period}]
+    set fall [expr {0.75 * $period}]
+    if {$phase < $rise} {
+        return 0.0
+    } elseif {$phase < $rise + 2e-9} {
+        return [expr {$vdd * ($phase - $rise) / 2e-9}]
+    } elseif {$phase < $fall} {
+        return $vdd
+    } elseif {$phase < $fall + 2e-9} {
+        return [expr {$vdd * (1.0 - ($phase - $fall) / 2e-9)}]
+    }
+    return 0.0
+}
+
+test clock-trapezoid "every corner lies on the pulse it stands for" -body {
+    set worst 0.0
+    foreach {time level} [system::clock_points 1e-6 3e-6 1.2] {
+        set worst [expr {max($worst, abs($level - [trapezoid $time 1e-6 1.2]))}]
+    }
+    expr {$worst < 1e-6}
+} -result 1
+
+test clock-pieces "each edge and the nanosecond after it hold 13 corners 0.25 ns apart" -body {
+    set points [system::clock_points 1e-6 1e-6 1.08]
+    set rise {}
+    set fall {}
+    foreach {time level} $points {
+        if {$time >= 0.25e-6 - 1e-15 && $time <= 0.253e-6 + 1e-15} {
+            lappend rise $time
+        }
+        if {$time >= 0.75e-6 - 1e-15 && $time <= 0.753e-6 + 1e-15} {
+            lappend fall $time
+        }
+    }
+    set gaps {}
+    foreach a [lrange $rise 0 end-1] b [lrange $rise 1 end] {
+        lappend gaps [format %.3f [expr {($b - $a) * 1e9}]]
+    }
+    list [llength $rise] [llength $fall] [lsort -unique $gaps]
+} -result {13 13 0.250}
+
+test clock-rising "corner times rise strictly and cover the stop time" -body {
+    set points [system::clock_points 1e-6 5.5e-6 1.2]
+    set before -1.0
+    set ordered 1
+    foreach {time level} $points {
+        if {$time <= $before} {
+            set ordered 0
+        }
+        set before $time
+    }
+    list $ordered [expr {$before >= 5.5e-6}]
+} -result {1 1}
+
+test clock-bad-period "a period shorter than the edges fails" -body {
+    system::clock_points 5e-9 1e-6 1.2
+} -returnCodes error -match glob -result "clock period 5e-9 is shorter*"
+
+test clock-garbled "a stop time that is not a number fails" -body {
+    system::clock_points 1e-6 1u 1.2
+} -returnCodes error -result "clock stop 1u is not a positive number"
+
+# Flop changes away from a rising clock edge
+# A table of the clock and one flop node, sampled every 1 ns over 3 us, so
+# a crossing is interpolated between two samples 1 ns apart;
+# each change is a time in us at which the flop toggles with a 0.5 ns ramp.
+proc flop_table {name changes} {
+    set lines [list "time v(clk) v(xseq.x_3_.net5)"]
+    set edges [clock_edges 3]
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set level 0.0
+        set high 0
+        foreach change $changes {
+            set at [expr {$change * 1e-6}]
+            if {$time >= $at + 0.5e-9} {
+                set high [expr {!$high}]
+                set level [expr {$high ? 1.2 : 0.0}]
+            } elseif {$time > $at} {
+                set fraction [expr {($time - $at) / 0.5e-9}]
+                set level [expr {$high ? 1.2 * (1.0 - $fraction) : 1.2 * $fraction}]
+                break
+            } else {
+                break
+            }
+        }
+        lappend lines [format "%.9e %.6e %.6e" $time [level_at $edges $time] $level]
+    }
+    return [waveform::read_table [write_case $name.txt "[join $lines \n]\n"]]
+}
+
+test flips-clocked "changes 2 ns after rising edges are clocked" -body {
+    system::flips [flop_table clocked {1.253 2.253}] 1.2 {v(xseq.x_3_.net5)} 10e-9
+} -result {}
+
+test flips-between "a rise and a fall between edges are both found" -body {
+    system::flips [flop_table between {1.6 2.9}] 1.2 {v(xseq.x_3_.net5)} 10e-9
+} -result {{v(xseq.x_3_.net5) changed at 1.6005 us, 349.5 ns after the rising clock edge at 1.2510 us} {v(xseq.x_3_.net5) changed at 2.9005 us, 649.5 ns after the rising clock edge at 2.2510 us}}
+
+test flips-window "a change 12 ns after an edge is outside a 10 ns window" -body {
+    llength [system::flips [flop_table late {1.263}] 1.2 {v(xseq.x_3_.net5)} 10e-9]
+} -result 1
+
+test flips-early "a change before the first rising edge is found" -body {
+    system::flips [flop_table early {0.1}] 1.2 {v(xseq.x_3_.net5)} 10e-9
+} -result {{v(xseq.x_3_.net5) changed at 0.1005 us, before the first rising clock edge}}
+
+test flips-missing "a flop node missing from the table fails" -body {
+    system::flips [flop_table clocked {1.253}] 1.2 {v(xseq.x_9_.net5)} 10e-9
+} -returnCodes error -match glob -result "*no column v(xseq.x_9_.net5)*"
+
+test flips-window-bad "a window that is not positive fails" -body {
+    system::flips [flop_table clocked {1.253}] 1.2 {v(xseq.x_3_.net5)} 0
+} -returnCodes error -result "flip window 0 is not positive"
 
 # Gate netlist to SPICE
 set verilog {module drytrip_seq(clk, rst_n, d, q);

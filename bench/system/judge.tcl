@@ -150,3 +150,46 @@ proc system::summary {results} {
     }
     return [dict create wrong $wrong unknown $unknown least_delay [tcl::mathfunc::min {*}$delays]]
 }
+
+# Find flop state changes away from a rising clock edge
+# Each node is a flop's slave latch, which takes the master's value only
+# while the clock is high and the master holds. So it can change only in
+# the first nanoseconds after a rising clock edge. A change at any other
+# time is a latch that ngspice flipped between clock edges (Design
+# failures, "System run stopped at clock edges, and flops flipped between
+# them"), and the run is void. window is how long after the clock's rise
+# through half the supply a change still counts as clocked.
+proc system::flips {table vdd nodes window} {
+    if {$window <= 0} {
+        return -code error "flip window $window is not positive"
+    }
+    set half [expr {$vdd / 2.0}]
+    set time [waveform::column $table time]
+    set start [lindex $time 0]
+    set stop [lindex $time end]
+    set edges [waveform::crossings $time [waveform::column $table v(clk)] $half rise $start $stop]
+    set messages {}
+    foreach node $nodes {
+        set values [waveform::column $table $node]
+        set changes [concat \
+            [waveform::crossings $time $values $half rise $start $stop] \
+            [waveform::crossings $time $values $half fall $start $stop]]
+        foreach at [lsort -real $changes] {
+            set last ""
+            foreach edge $edges {
+                if {$edge > $at} {
+                    break
+                }
+                set last $edge
+            }
+            if {$last eq ""} {
+                lappend messages [format "%s changed at %.4f us, before the first rising clock edge" \
+                    $node [expr {$at * 1e6}]]
+            } elseif {$at - $last > $window} {
+                lappend messages [format "%s changed at %.4f us, %.1f ns after the rising clock edge at %.4f us" \
+                    $node [expr {$at * 1e6}] [expr {($at - $last) * 1e9}] [expr {$last * 1e6}]]
+            }
+        }
+    }
+    return $messages
+}

@@ -54,6 +54,54 @@ proc system::synthesise {folder} {
     return $design
 }
 
+# Corners of the bench clock, as a PWL list up to the stop time
+# The clock is the same trapezoid as a pulse source: low until a quarter
+# period, a 2 ns rise, high until three quarters, a 2 ns fall. Each edge,
+# and the nanosecond after it in which the clock buffer and the flops
+# switch, is cut into 0.25 ns pieces. Each corner of a PWL source is a
+# breakpoint, and ngspice starts the step after a breakpoint at a tenth of
+# the time to the next one, so the steps stay near 0.1 ns while the clock
+# tree switches. With a 0.8 ns step that spanned a rising edge, Newton's
+# iterates on the flops ran off to 1e11 V and NaN, and ngspice never
+# recovered from it (Design failures, "System run stopped at clock edges,
+# and flops flipped between them").
+proc system::clock_points {period stop vdd} {
+    foreach {name value} [list period $period stop $stop supply $vdd] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "clock $name $value is not a positive number"
+        }
+    }
+    if {$period < 10e-9} {
+        return -code error "clock period $period is shorter than its two edges and the pieces after them"
+    }
+    set edge 2e-9
+    set piece 0.25e-9
+    set pieces [expr {round($edge / $piece)}]
+    set after [expr {round(1e-9 / $piece)}]
+    set points [list 0 0]
+    for {set start 0.0} {$start < $stop} {set start [expr {$start + $period}]} {
+        foreach {begin from to} [list [expr {$start + 0.25 * $period}] 0 $vdd \
+                                     [expr {$start + 0.75 * $period}] $vdd 0] {
+            lappend points [format %.9g $begin] [format %.6g $from]
+            for {set i 1} {$i <= $pieces + $after} {incr i} {
+                set level [expr {$i >= $pieces ? $to : $from + ($to - $from) * $i / double($pieces)}]
+                lappend points [format %.9g [expr {$begin + $i * $piece}]] [format %.6g $level]
+            }
+        }
+    }
+    return $points
+}
+
+# The slave latch node of every flop in the sequencer, as ngspice names it
+proc system::flop_nodes {design} {
+    lassign [netlist::flops $design ot_latched] flops driver
+    set nodes {}
+    foreach flop $flops {
+        lappend nodes "v(xseq.[lindex $flop 0].net5)"
+    }
+    return $nodes
+}
+
 # Join the sequencer's ports to the bench's nets
 # The blanking count comes from tie cells.
 proc system::sequencer_call {design blank} {
@@ -95,18 +143,9 @@ proc system::write_deck {folder design label temp requests reset ot_start} {
     lappend lines "vmacro vdd vddm 0"
     lappend lines ""
     lappend lines "* macro and sequencer"
-    lappend lines "xdut vddm 0 en_macro ot_prev_macro ot valid drytrip"
-    lappend lines "* The sequencer's en and ot_latched reach the macro's gates through"
-    lappend lines "* unity-gain sources, and the gate load that these take away is put back"
-    lappend lines "* as capacitance. ngspice stops with timestep too small at clock edges"
-    lappend lines "* in 3 of the 9 cases so, and in 6 of them with the flops driving the"
-    lappend lines "* macro's gates directly (Design failures, \"System run stopped at clock"
-    lappend lines "* edges, and flops flipped between them\")."
-    lappend lines "een en_macro 0 en 0 1"
-    lappend lines "eot_prev ot_prev_macro 0 ot_latched 0 1"
-    lappend lines "* EN: 1.3 um2 of thin-oxide gate; OT_PREV: 1.2 um2, at about 10 fF/um2 with overlap"
-    lappend lines "cg_en en 0 3f"
-    lappend lines "cg_ot_prev ot_latched 0 12f"
+    lappend lines "* the sequencer's flops drive the macro's EN and OT_PREV, and the"
+    lappend lines "* macro's OT and VALID drive the sequencer's synchronisers"
+    lappend lines "xdut vddm 0 en ot_latched ot valid drytrip"
     lappend lines [sequencer_call $design 0]
     lappend lines "xlow tie_low vdd 0 sg13g2_tielo"
     lappend lines ""
@@ -116,9 +155,14 @@ proc system::write_deck {folder design label temp requests reset ot_start} {
         lappend lines "cw_$net $net 0 10f"
     }
     lappend lines ""
-    lappend lines "* clock through a standard cell"
-    lappend lines [format "vclk clk_src 0 pulse(0 {vdd} %.9g 2n 2n %.9g %.9g)" \
-        [expr {0.25 * $period}] [expr {0.5 * $period - 2e-9}] $period]
+    lappend lines "* clock through a standard cell, its edges cut into breakpoints"
+    set stop [expr {[lindex $requests end] + 60e-6}]
+    set clock [clock_points $period [expr {$stop + 2.0 * $period}] $vdd]
+    lappend lines "vclk clk_src 0 pwl("
+    foreach {time level} $clock {
+        lappend lines "+ $time $level"
+    }
+    lappend lines "+ )"
     lappend lines "rclk clk_src clk_in 1k"
     lappend lines "xclk clk clk_in vdd 0 sg13g2_buf_2"
     lappend lines ""
@@ -160,12 +204,19 @@ proc system::write_deck {folder design label temp requests reset ot_start} {
             lappend lines [netlist::initial_condition xseq.$instance $state $vdd]
         }
     }
-    set stop [expr {[lindex $requests end] + 60e-6}]
     set armed [expr {[lindex $requests end] + 5e-6}]
-    # At most 5 ns a step: with longer steps a flop could flip between clock
-    # edges (Design failures, the same section).
+    # At most 5 ns a step: with longer steps flops flipped between clock
+    # edges more often (Design failures, the same section); the slave latch
+    # of every flop is saved so that the judge can find such a flip.
     set tran "20n [format %.9g $stop] 0 5n"
-    set signals "v(clk) v(en) v(valid) v(ot) v(ot_latched) v(busy) v(timeout)"
+    set signals "v(clk) v(en) v(valid) v(ot) v(ot_latched) v(busy) v(timeout) [join [flop_nodes $design]]"
+    lappend lines ""
+    lappend lines "* Truncation-error tolerance 1 in place of ngspice's 7, so that the steps"
+    lappend lines "* are short when VALID or OT switches a synchroniser's master between"
+    lappend lines "* clock edges. At 7 and at 3, flops flipped between clock edges in some"
+    lappend lines "* cases (Design failures, \"System run stopped at clock edges, and flops"
+    lappend lines "* flipped between them\")."
+    lappend lines ".option trtol=1"
     lappend lines ""
     lappend lines ".control"
     lappend lines "set wr_singlescale"
@@ -213,7 +264,16 @@ proc system::main {} {
     set design [synthesise $folder]
     puts "running $label at $temp C"
     set deck [write_deck $folder $design $label $temp $requests $reset $ot_start]
-    set result [judge [simulate $folder $label $deck] $vdd $expected]
+    set table [simulate $folder $label $deck]
+    # A flop whose state changed away from a clock edge voids the run
+    set flipped [flips $table $vdd [flop_nodes $design] 10e-9]
+    foreach message $flipped {
+        puts stderr "system: $label: $message"
+    }
+    if {[llength $flipped]} {
+        return -code error "$label: [llength $flipped] flop changes away from a rising clock edge, so the run is void"
+    }
+    set result [judge $table $vdd $expected]
     foreach message [dict get $result messages] {
         puts stderr "system: $label: $message"
     }
