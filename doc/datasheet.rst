@@ -329,11 +329,13 @@ System run
 The sequencer was synthesised for a 1 MHz clock to sg13g2_stdcell (110
 cells) and simulated as transistors with the macro (extracted core) in
 ngspice, the clock through a standard-cell buffer. Its en and ot_latched
-drive the macro's EN and OT_PREV through unity-gain sources, with their gate
-load as capacitors. The figures are from ``signoff sim`` of the system bench
-at each corner on commit 3790746 (extracted with the sequencer as
-transistors); the time is from the last rise of VALID to the fall of EN that
-ends the reading.
+drive the macro's EN and OT_PREV, and the macro's OT and VALID drive its
+synchronisers. The figures are from ``signoff sim`` of the system bench at
+each corner with the bench of commit 88b673c (extracted, with the
+sequencer as transistors), run before that commit on copies of the working
+tree whose bench differed from it only in comments and blank lines; the
+time is from the last rise of VALID to the fall of EN that ends the
+reading, the lesser of the two where a case has two readings.
 
 .. list-table::
    :header-rows: 1
@@ -350,21 +352,22 @@ ends the reading.
      - high, high; 3.27 us
    * - Two at 98 C from a reset
      - low, low
-     - low, low; 2.74 us
-     - not run to its end
-     - not run to its end
+     - low, low; 3.74 us
+     - low, low; 3.37 us
+     - low, low; 3.57 us
    * - One at 106 C from ot_latched high, set by an initial condition
      - high
      - high; 3.47 us
-     - not run to its end
+     - high; 3.17 us
      - high; 3.64 us
 
 No sequencer output stood between 20% and 80% of the supply at a falling
-clock edge in the runs that ended. In the three other cases ngspice stopped
-with "timestep too small" at a rising clock edge while EN was high, and the
-system rows are open for them. With trapezoidal steps the same three cases
-ran to their end and read right (low, low; low, low; high), in runs of a
-version of the bench that was not kept.
+clock edge, and no flop changed state away from a rising clock edge. The
+bench cuts the clock's edges into breakpoints and runs ngspice at a
+truncation-error tolerance of 1, because with the plain pulse clock
+ngspice stopped at clock edges, and at its default tolerance flops flipped
+between clock edges in some cases (the project's Design failures, section
+"System run stopped at clock edges, and flops flipped between them").
 
 Curves
 ------

@@ -55,9 +55,9 @@ part stands in ``signoff/pending``.
        where a read before OT is known latches X. The planted logic fault
        that shortens the settle wait by one clock is caught there. The
        system run on transistors prints the time from VALID to the read
-       (row ``system_read_time``, at least 1 us): 2.74 us to 3.67 us in
-       the 6 of its 9 cases that ngspice ran to their end; the row is open
-       for the other 3.
+       (row ``system_read_time``, at least 1 us): 3.17 us to 3.74 us over
+       its 9 cases in ``signoff sim`` at each corner with the bench of
+       commit 88b673c.
    * - R5
      - ival floats in power-down, so VALID pulses high at the EN edge with I
        near zero.
@@ -173,8 +173,8 @@ part stands in ``signoff/pending``.
      - A reading at 106 C that starts with the latched OT high, set by an
        initial condition on its flop with no reset.
      - System run at every corner (row ``system_readings``). The case read
-       high at tt and fast; at slow ngspice stopped with "timestep too
-       small" before its end, so the row is open there.
+       high at tt, slow and fast in ``signoff sim`` with the bench of
+       commit 88b673c.
    * - L7
      - No run writes the datasheet's curves.
      - Minor

@@ -226,7 +226,8 @@ to 5 ns, and drives the macro's EN and OT_PREV through unity-gain sources,
 with the gate capacitance that these take from the sequencer's outputs put
 back as capacitors (3 fF on en, 12 fF on ot_latched). Every other part of
 the run, the sequencer's flops and gates, the clock buffer and the macro, is
-transistors.
+transistors. (The sources were taken out again once the cause was found;
+see the end of this section.)
 
 The unity-gain sources did not end the stops; the first runs with them had
 met none by chance. In ``signoff sim signoff/drytrip.toml system`` at each
@@ -262,8 +263,9 @@ The slow 106 C deck was then run outside the project with one change each:
   4.5 minutes, and the two 98 C decks still in gmin stepping at their
   operating point, then stopped by hand.
 
-So the stop comes from solving the two circuits in one matrix, not from a
-signal between them, and its cause inside ngspice was not found. ngspice's
+These runs pointed at the two circuits sharing one matrix rather than at a
+signal between them; the cause, found later and given below, was in the
+sequencer's own Newton iterates at a clock edge. ngspice's
 sparse solver picks its pivot order at the start of the transient and keeps
 it unless a pivot falls to zero, so a pivot order that suits the sleeping
 macro could serve the woken one badly. A pivot threshold of 0.1 tested that:
@@ -282,9 +284,93 @@ The three stopped cases ran to their end with trapezoidal steps of at most
 stop; that bench was not kept, because a run whose output names an ngspice
 stop is void in the sign-off), and all three read right: low, low at 98 C
 at both corners and high at 106 C from ot_latched high, with EN falling
-3.37 us, 3.57 us and 3.18 us after the last rise of VALID. The rows of the
-system run stay open in the pending list, with these figures, until the
-stop is understood.
+3.37 us, 3.57 us and 3.18 us after the last rise of VALID. These runs, and
+every system run before the next section's, were not checked for flops
+flipped between clock edges.
+
+Cause of the stops, and of the flips (found later)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow 106 C deck that stopped at 9.25 us was run again, unchanged, with
+``set ngdebug`` and then with an ngspice 45 built outside the project from
+its release source with a print of every Newton iteration added. The first
+reported NaN at the first node it checks, the second NaN on every node.
+The step that failed was the third after the rising clock edge at 9.25 us,
+0.8 ns long after steps of 0.2 ns and 0.4 ns, so the clock buffer and all
+the flops switched inside it. Newton's iterates on the flops' internal
+nodes swung between -8 V and +3 V for 23 iterations, then ran off to
+-2e4 V, 1e6 V and 3e11 V and gave NaN. ngspice 45 gives a transient step
+at least 100 iterations, and after a failed step it starts the shorter
+retry from the last iterate of the failed one. The kit's MOS
+models are compiled Verilog-A, which read their terminal voltages from that
+iterate, so every retry started from NaN and the step fell to 6e-21 s. The
+element that ngspice names in its message is only the first whose check
+failed, which is why it named the macro's npn or enb_int. The macro and the
+sequencer each ran alone most likely because their steps fell differently
+at the clock edges; nothing needed to pass between them.
+
+The bench's clock is therefore the same trapezoid written as a PWL source
+whose edges, and the nanosecond after each, are cut into 0.25 ns pieces.
+Each corner of a PWL source is a breakpoint, and ngspice starts the step
+after a breakpoint at a tenth of the time to the next one, so the clock
+tree switches in steps near 0.1 ns. With this clock no case stopped:
+``signoff sim signoff/drytrip.toml system`` at slow and at fast on the
+tree of 15fd535 with the clock changed (6 cases), and at tt, slow and fast
+with the flops driving the macro directly (9 cases), all ran to their end,
+in 4 to 11 minutes a case.
+
+The same restart makes flops flip. In the slow 98 C case of the first of
+those runs, the slave latches of both VALID synchroniser flops rose at
+17.848 us while the clock was low, 5 ns before VALID rose at the macro's
+pin, and the reading ended two clocks early, 1.40 us after VALID (it still
+read low, and the judge counted it right). The Newton print showed the
+step that flipped them, 0.91 ns long, starting with the first flop's master
+node at 0.37 V, although that node was at 1.08 V at the last accepted time
+and at no accepted time in between. The step before had been 5 ns long, and
+ngspice tries the next step at that length before it cuts it for its
+truncation error, so the 0.91 ns step most likely started from the
+solution of a thrown-away 5 ns try across the edge of VALID (the print
+covered only the last 2 ns, so that try was not seen). From there the
+first iterate put the node at 3.1 V and the step converged with both
+slaves flipped. A flop's master switches whenever its D input crosses the
+threshold with the clock low, so any thrown-away step across such a switch
+can leave a half-switched master as the next step's start.
+
+The judge now saves the slave latch node of every flop and voids a run in
+which any of them changes more than 10 ns after a rising clock edge. It
+found flips in runs that had looked right: at fast 98 C on the tree with
+the flops driving the macro directly, the VALID synchroniser's first flop
+rose at 24.672 us, 5 ns before VALID, and the second reading ended one
+clock early (2.57 us after VALID).
+
+These settings were tried on top of the clock and the direct drive, each
+by ``signoff sim`` of the system bench at tt, slow and fast in copies of
+the working tree, whose bench was that of commit 88b673c with the setting
+named, with ngspice's trtol of 7 where no other is named, and without some
+of its comments:
+
+- OT and VALID to the synchronisers through unity-gain copies and 20 ns RC
+  filters, so that a thrown-away step of 5 ns moves the flop inputs little:
+  2 of 9 cases still flipped (tt 106 C at 13.797 us, 12 ns after VALID,
+  and fast 122 C at 24.998 us), because the master's own gain makes its
+  switch fast behind a slow input. The filters were taken out.
+- A truncation-error tolerance (trtol) of 100 in place of ngspice's 7, so
+  that fewer steps are thrown away: 6 of 9 cases flipped, several at the
+  edges of the reset and of the requests, so longer steps flip more.
+- With the judge's check and ngspice's trtol of 7, 3 of 9 cases flipped
+  (tt 98 C at 14.506 us, tt 122 C at 15.397 us, fast 98 C at 24.672 us).
+- trtol 3: 1 of 9 flipped (slow 122 C, both VALID synchroniser flops at
+  35.307 us, 55 ns after a rising clock edge).
+- trtol 1: none of the 9 flipped, and all read right. Each case took 6 to
+  14 minutes with the nine side by side on 8 cores, against 4 to 11
+  minutes at 7.
+
+The system bench keeps trtol 1 and the check. The check stays because a
+flip is a fault of the run that the readings alone can miss: the flips
+above ended readings early, and the judge had counted them right. That the
+nine cases are clean at trtol 1 is a finding of these runs, not a bound,
+and a later change of the circuit or of ngspice can bring a flip back; the
+judge then voids that case and the system rows fail.
 
 Planted capacitor fault stopped applying after the redraw
 -----------------------------------------------------------

@@ -33,7 +33,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 
 ## Results
 
-Every transistor figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit d58ca31. The circuits and their netlists are the same since then (the leaf schematics were redrawn with identical netlists), and the `make plots` run of 776ad62 gave the same trips, hysteresis and phase margins. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). The worst corner is named. The rows that are not met (ramp_settling, the stretch row trip_sigma, and the three system rows, whose runs ngspice stopped in 3 of 9 cases) stand in `signoff/pending` with their reason. `.ci/run` in a clean clone of commit 9c9edd2, with an empty HOME, took 29 min 16 s on 8 cores and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the macro (every failure on the pending list, all four planted faults caught) and every project test passed.
+Every transistor figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit d58ca31. The circuits and their netlists are the same since then (the leaf schematics were redrawn with identical netlists), and the `make plots` run of 776ad62 gave the same trips, hysteresis and phase margins. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). The worst corner is named. The rows that are not met (ramp_settling and the stretch row trip_sigma) stand in `signoff/pending` with their reason; the system rows are from the runs named below the table. `.ci/run` in a clean clone of commit 9c9edd2, with an empty HOME, took 29 min 16 s on 8 cores and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the macro (every failure on the pending list, all four planted faults caught) and every project test passed.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -76,11 +76,11 @@ The project's own rows:
 | latchup_ties, N+ areas beyond 20 um of a contacted VSS tie (worst distance 12.0 um) | 0 | 0 | layout | layout |
 | metal1_wide_spacing, metal2to5_wide_spacing, topmetal2_wide_spacing | 0 | 0 | layout | layout |
 | model_valid_time, EN edge to VALID on the model | at most 20 us | 7.9 us to 10.5 us | slow | model |
-| system_readings, wrong readings of the synthesised sequencer as transistors with the macro, at 98 C, 106 C and 122 C | 0 | 0 in the 6 cases that ran; not met, 3 cases stopped | slow, 98 C and 106 C; fast, 98 C | extracted, with the sequencer as transistors |
-| system_unknown, sequencer outputs at an unknown level at a falling clock edge, the same runs | 0 | 0 in the 6 cases that ran; not met, 3 cases stopped | the same | extracted, with the sequencer as transistors |
-| system_read_time, last rise of VALID to the fall of EN that ends the reading, the same runs | at least 1 us | 2.74 us in the 6 cases that ran; not met, 3 cases stopped | tt, 98 C | extracted, with the sequencer as transistors |
+| system_readings, wrong readings of the synthesised sequencer as transistors with the macro, at 98 C, 106 C and 122 C | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
+| system_unknown, sequencer outputs at an unknown level at a falling clock edge, the same runs | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
+| system_read_time, last rise of VALID to the fall of EN that ends the reading, the same runs | at least 1 us | 3.17 us | slow, 106 C | extracted, with the sequencer as transistors |
 
-The system rows above are from `signoff sim signoff/drytrip.toml system --corner C` for each corner C on the tree of commit 3790746. In 3 of the 9 reading cases ngspice stopped with "timestep too small" at a rising clock edge while EN was high (slow at 98 C and 106 C, fast at 98 C), so these rows stay open in `signoff/pending`. The same 3 cases ran to their end with trapezoidal steps and read right (Design failures, section "System run stopped at clock edges, and flops flipped between them").
+The system rows above are from `signoff sim signoff/drytrip.toml system --corner C` for each corner C with the bench of commit 88b673c, run before that commit on copies of the working tree whose bench differed from it only in comments and blank lines. All 9 reading cases ran to their end, read right and had no flop change away from a clock edge. The earlier runs, in which ngspice stopped in 3 of the 9 cases, are explained in Design failures, section "System run stopped at clock edges, and flops flipped between them".
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: DRC zero, LVS matched, and a phase margin of 57.4 deg to 75.3 deg on the extracted core. The drawn core measures 39,628 um2. Both planted faults of that run (the VALID delay capacitor returned to VSS, caught by `ramp_quiet`, and the npn array's ties left out between the groups, caught by `latchup_ties`) were caught.
 
@@ -126,7 +126,7 @@ Run the sequencer's Icarus bench and reset test, and its OpenROAD flow (about a 
 
 The flow script (`flow/flow.tcl`) runs the kit's stock flow for ihp-sg13g2 with the slow and fast corners, a 10 MHz clock and a 5% derate (`set_timing_derate` in `flow/constraint.sdc`), then prints the routing, antenna and DRC violations and the worst setup and hold slack. Its KLayout DRC leaves out the kit's density rules, because they apply to the whole chip after its fill. The flow's own `make lvs` is not used.
 
-Run the system run at one corner, its three reading cases side by side (about 10 minutes at tt):
+Run the system run at one corner, its three reading cases side by side (about 13 minutes at tt):
 
     make sim BENCH=system CORNER=tt
 
@@ -173,17 +173,19 @@ The bench `system` (`bench/system/system.tcl`) runs the sequencer and the macro 
 
 It prints the wrong readings (`wrong_readings`, row `system_readings`), the sequencer outputs between 20% and 80% of the supply at a falling clock edge (`unknown_states`, row `system_unknown`), and the least time from the last rise of VALID to the fall of EN that ends a reading (`read_after_valid_us`, row `system_read_time`, at least 1 us), which shows on transistors that OT is read after it is valid (finding R4). A reading is wrong if ot_latched differs from the expected level after EN falls, if timeout is high, if no VALID rose in its EN pulse, or if OT left the expected level between 1 us after VALID and the fall of EN.
 
-The sequencer's en and ot_latched reach the macro's EN and OT_PREV through unity-gain sources, with the gate capacitance that these take from the flops put back as capacitors, and ngspice steps at most 5 ns by gear at reltol 1e-4. With longer steps flops flipped between clock edges. ngspice still stops with "timestep too small" at a rising clock edge in some cases, and the cause was not found: in the slow 106 C case the macro alone and the sequencer alone run to their end, and both in one deck with no net between them stop (Design failures, section "System run stopped at clock edges, and flops flipped between them").
+The sequencer's en and ot_latched drive the macro's EN and OT_PREV, and the macro's OT and VALID drive the synchronisers, with nothing between them but 10 fF of route on each net. ngspice steps at most 5 ns by gear at reltol 1e-4, with a truncation-error tolerance (trtol) of 1 in place of its 7. The clock source is the 2 ns trapezoid of a pulse source written as a PWL source whose edges, and the nanosecond after each, are cut into 0.25 ns pieces; each corner is a breakpoint, so the clock tree switches in steps near 0.1 ns. The judge also reads the slave latch node of every flop and voids a run in which one of them changes more than 10 ns after a rising clock edge, since a flop can switch only just after one.
 
-In `signoff sim signoff/drytrip.toml system --corner C`, run for each corner C on the tree of commit 3790746, every case that ran to its end read right and no output was at an unknown level:
+These three settings answer two faults of ngspice 45 with the kit's compiled MOS models, found with a build of ngspice's own source that printed every Newton iteration: a step of 0.8 ns across a clock edge sent Newton's iterates on the flops to NaN, from which ngspice never recovered ("timestep too small"), and a step started from the solution of a thrown-away longer step flipped a synchroniser flop between clock edges, which ended a reading early while it still read right. Design failures, section "System run stopped at clock edges, and flops flipped between them", gives the runs and the settings tried.
+
+In `signoff sim signoff/drytrip.toml system --corner C` for each corner C, with the bench of commit 88b673c (run before that commit on copies of the working tree whose bench differed from it only in comments and blank lines), every case ran to its end and read right, no output was at an unknown level, and no flop changed away from a clock edge. The time is from the last rise of VALID to the fall of EN that ends the reading:
 
 | Corner | 122 C, two readings | 98 C, two readings | 106 C, from ot_latched high | ngspice time |
 |---|---|---|---|---|
-| tt | high, high; EN fell 3.56 us after VALID | low, low; 2.74 us | high; 3.47 us | 614 s, 586 s, 320 s |
-| slow | high, high; 3.67 us | stopped at 20.25 us | stopped at 9.25 us | 677 s for 122 C |
-| fast | high, high; 3.27 us | stopped at 25.25 us | high; 3.64 us | 536 s for 122 C, 291 s for 106 C |
+| tt | high, high; EN fell 3.56 us after VALID | low, low; 3.74 us | high; 3.47 us | 777 s, 777 s, 415 s |
+| slow | high, high; 3.67 us | low, low; 3.37 us | high; 3.17 us | 841 s, 801 s, 437 s |
+| fast | high, high; 3.27 us | low, low; 3.57 us | high; 3.64 us | 680 s, 663 s, 362 s |
 
-The nine runs went side by side on 8 cores. The 3 stopped cases ran to their end in the same runs with trapezoidal steps of at most 5 ns, tried after the stop by a version of the bench that was not kept, and read right (low, low at 98 C at both corners, high at 106 C).
+The nine runs went side by side on 8 cores. The time shown for a pair is the lesser of its two readings.
 
 ## Rule checks on the drawn core
 
