@@ -16,9 +16,10 @@ puts "Writing cases into $scratch"
 
 # Levels of a logic signal
 # Each edge is a time in us at which the signal toggles, starting low,
-# with a 2 ns ramp. A list element {level value} holds the level
-# from its time on until the next edge, for a signal caught halfway.
-proc level_at {edges time} {
+# with a ramp of 2 ns unless another is given. A list element {level value}
+# holds the level from its time on until the next edge, for a signal caught
+# halfway.
+proc level_at {edges time {ramp 2e-9}} {
     set level 0.0
     set high 0
     foreach edge $edges {
@@ -30,11 +31,11 @@ proc level_at {edges time} {
             continue
         }
         set at [expr {$edge * 1e-6}]
-        if {$time >= $at + 2e-9} {
+        if {$time >= $at + $ramp} {
             set high [expr {!$high}]
             set level [expr {$high ? 1.2 : 0.0}]
         } elseif {$time > $at} {
-            set fraction [expr {($time - $at) / 2e-9}]
+            set fraction [expr {($time - $at) / $ramp}]
             set level [expr {$high ? 1.2 * (1.0 - $fraction) : 1.2 * $fraction}]
             break
         } else {
@@ -264,29 +265,14 @@ test clock-garbled "a stop time that is not a number fails" -body {
 
 # Flop changes away from a rising clock edge
 # A table of the clock and one flop node, sampled every 1 ns over 3 us, so
-# a crossing is interpolated between two samples 1 ns apart;
-# each change is a time in us at which the flop toggles with a 0.5 ns ramp.
+# a crossing is interpolated between two samples 1 ns apart. Each change is
+# a time in us at which the flop toggles with a 0.5 ns ramp.
 proc flop_table {name changes} {
     set lines [list "time v(clk) v(xseq.x_3_.net5)"]
     set edges [clock_edges 3]
     for {set step 0} {$step <= 3000} {incr step} {
         set time [expr {$step * 1e-9}]
-        set level 0.0
-        set high 0
-        foreach change $changes {
-            set at [expr {$change * 1e-6}]
-            if {$time >= $at + 0.5e-9} {
-                set high [expr {!$high}]
-                set level [expr {$high ? 1.2 : 0.0}]
-            } elseif {$time > $at} {
-                set fraction [expr {($time - $at) / 0.5e-9}]
-                set level [expr {$high ? 1.2 * (1.0 - $fraction) : 1.2 * $fraction}]
-                break
-            } else {
-                break
-            }
-        }
-        lappend lines [format "%.9e %.6e %.6e" $time [level_at $edges $time] $level]
+        lappend lines [format "%.9e %.6e %.6e" $time [level_at $edges $time] [level_at $changes $time 0.5e-9]]
     }
     return [waveform::read_table [write_case $name.txt "[join $lines \n]\n"]]
 }
