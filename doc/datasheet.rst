@@ -333,8 +333,9 @@ drive the macro's EN and OT_PREV, and the macro's OT and VALID drive its
 synchronisers. The figures are from ``signoff sim`` of the system bench at
 each corner with the bench of commit 88b673c (extracted, with the
 sequencer as transistors), run before that commit on copies of the working
-tree whose bench differed from it only in comments and blank lines; the
-time is from the last rise of VALID to the fall of EN that ends the
+tree whose bench differed from it only in comments and blank lines (the
+sign-off run of the project's CI on commit 8f6931b gave the same figures);
+the time is from the last rise of VALID to the fall of EN that ends the
 reading, the lesser of the two where a case has two readings.
 
 .. list-table::

@@ -57,7 +57,7 @@ part stands in ``signoff/pending``.
        system run on transistors prints the time from VALID to the read
        (row ``system_read_time``, at least 1 us): 3.17 us to 3.74 us over
        its 9 cases in ``signoff sim`` at each corner with the bench of
-       commit 88b673c.
+       commit 88b673c, and the same in the CI sign-off run of 8f6931b.
    * - R5
      - ival floats in power-down, so VALID pulses high at the EN edge with I
        near zero.

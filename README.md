@@ -33,7 +33,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 
 ## Results
 
-Every transistor figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit d58ca31. The circuits and their netlists are the same since then (the leaf schematics were redrawn with identical netlists), and the `make plots` run of 776ad62 gave the same trips, hysteresis and phase margins. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). The worst corner is named. The rows that are not met (ramp_settling and the stretch row trip_sigma) stand in `signoff/pending` with their reason; the system rows are from the runs named below the table. `.ci/run` in a clean clone of commit 9c9edd2, with an empty HOME, took 29 min 16 s on 8 cores and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the macro (every failure on the pending list, all four planted faults caught) and every project test passed.
+Every transistor figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit d58ca31. The circuits and their netlists are the same since then (the leaf schematics were redrawn with identical netlists), and the `make plots` run of 776ad62 gave the same trips, hysteresis and phase margins. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). The worst corner is named. The rows that are not met (ramp_settling and the stretch row trip_sigma) stand in `signoff/pending` with their reason; the system rows are from the runs named below the table. `.ci/run` in a clean clone of commit 8f6931b, with an empty HOME, took 34 min 15 s on 8 cores, over its 30-minute aim, and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the macro (35 of 36 specification items passed, the one failure, ramp_settling, on the pending list, and all four planted faults caught) and every project test passed.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The project's own rows:
 | system_unknown, sequencer outputs at an unknown level at a falling clock edge, the same runs | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
 | system_read_time, last rise of VALID to the fall of EN that ends the reading, the same runs | at least 1 us | 3.17 us | slow, 106 C | extracted, with the sequencer as transistors |
 
-The system rows above are from `signoff sim signoff/drytrip.toml system --corner C` for each corner C with the bench of commit 88b673c, run before that commit on copies of the working tree whose bench differed from it only in comments and blank lines. All 9 reading cases ran to their end, read right and had no flop change away from a clock edge. The earlier runs, in which ngspice stopped in 3 of the 9 cases, are explained in Design failures, section "System run stopped at clock edges, and flops flipped between them".
+The system rows above are from `signoff sim signoff/drytrip.toml system --corner C` for each corner C with the bench of commit 88b673c, run before that commit on copies of the working tree whose bench differed from it only in comments and blank lines. All 9 reading cases ran to their end, read right and had no flop change away from a clock edge, and the sign-off run of `.ci/run` on commit 8f6931b gave the same figures. The earlier runs, in which ngspice stopped in 3 of the 9 cases, are explained in Design failures, section "System run stopped at clock edges, and flops flipped between them".
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: DRC zero, LVS matched, and a phase margin of 57.4 deg to 75.3 deg on the extracted core. The drawn core measures 39,628 um2. Both planted faults of that run (the VALID delay capacitor returned to VSS, caught by `ramp_quiet`, and the npn array's ties left out between the groups, caught by `latchup_ties`) were caught.
 
