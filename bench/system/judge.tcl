@@ -175,13 +175,7 @@ proc system::flips {table vdd nodes window} {
             [waveform::crossings $time $values $half rise $start $stop] \
             [waveform::crossings $time $values $half fall $start $stop]]
         foreach at [lsort -real $changes] {
-            set last ""
-            foreach edge $edges {
-                if {$edge > $at} {
-                    break
-                }
-                set last $edge
-            }
+            set last [lindex $edges [lsearch -bisect -real $edges $at]]
             if {$last eq ""} {
                 lappend messages [format "%s changed at %.4f us, before the first rising clock edge" \
                     $node [expr {$at * 1e6}]]

@@ -187,15 +187,21 @@ proc netlist::flops {design port} {
     return [list $flops $driver]
 }
 
+# The node of a flop's slave latch that holds its stored value
+# net5 holds the stored value and net2 its inverse in every sg13g2_dfrbp
+# cell.
+proc netlist::slave_node {instance} {
+    return "$instance.net5"
+}
+
 # Give one flop's slave latch a stored value
 # The master is left free, since it follows D while the clock is low at
-# the start. net5 holds the stored value and net2 its inverse in every
-# sg13g2_dfrbp cell.
+# the start.
 proc netlist::initial_condition {instance state vdd} {
     if {$state ni {0 1}} {
         return -code error "flop state $state is not 0 or 1"
     }
     set high [expr {$state ? $vdd : 0}]
     set low [expr {$state ? 0 : $vdd}]
-    return ".ic v($instance.net5)=$high v($instance.net2)=$low"
+    return ".ic v([slave_node $instance])=$high v($instance.net2)=$low"
 }

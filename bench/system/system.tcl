@@ -62,7 +62,7 @@ proc system::synthesise {folder} {
 # breakpoint, and ngspice starts the step after a breakpoint at a tenth of
 # the time to the next one, so the steps stay near 0.1 ns while the clock
 # tree switches. With a 0.8 ns step that spanned a rising edge, Newton's
-# iterates on the flops ran off to 1e11 V and NaN, and ngspice never
+# iterates on the flops ran off to 3e11 V and NaN, and ngspice never
 # recovered from it (Design failures, "System run stopped at clock edges,
 # and flops flipped between them").
 proc system::clock_points {period stop vdd} {
@@ -97,7 +97,7 @@ proc system::flop_nodes {design} {
     lassign [netlist::flops $design ot_latched] flops driver
     set nodes {}
     foreach flop $flops {
-        lappend nodes "v(xseq.[lindex $flop 0].net5)"
+        lappend nodes "v([netlist::slave_node xseq.[lindex $flop 0]])"
     }
     return $nodes
 }
