@@ -20,8 +20,9 @@ module drytrip_seq #(
     // Clock counts
     // The settle window is one clock longer than 1 us because the OT
     // synchroniser samples the pin one clock before its output is used. The
-    // timeout of 25 us lies past the macro's 20 us VALID limit, and en stays
-    // low for 0.2 us, twice the time that resets the macro's VALID delay.
+    // timeout of 25 us from the en edge lies past the macro's 20 us VALID
+    // limit, and en stays low for 0.2 us, twice the time that resets the
+    // macro's VALID delay.
     localparam int SETTLE_CLOCKS  = (CLOCK_KHZ + 999) / 1000 + 1;
     localparam int TIMEOUT_CLOCKS = (25 * CLOCK_KHZ + 999) / 1000;
     localparam int EN_LOW_CLOCKS  = (CLOCK_KHZ + 4999) / 5000;
@@ -37,7 +38,7 @@ module drytrip_seq #(
         RESTING
     } state_t;
 
-    state_t state;
+    state_t state, state_next;
     logic [ELAPSED_BITS-1:0] elapsed;
     logic [WINDOW_BITS-1:0] window;
     logic [REST_BITS-1:0] rest;
@@ -45,7 +46,8 @@ module drytrip_seq #(
     logic valid_meta, valid_sync;
     logic ot_meta, ot_sync;
     logic sample_meta, sample_sync, sample_last;
-    logic pending;
+    logic pending, pending_next;
+    logic valid_in_time;
     logic start, read_done, timed_out;
 
     // Release reset on a clock edge
@@ -82,52 +84,79 @@ module drytrip_seq #(
 
     // Reading events
     assign start     = pending && (state == IDLE || (state == RESTING && rest == '0));
-    assign read_done = state == SETTLING && valid_sync
+    assign read_done = state == SETTLING && valid_sync && valid_in_time
                        && window == WINDOW_BITS'(SETTLE_CLOCKS - 1);
 
-    // Time out only while VALID is low, so a VALID that comes near the
-    // timeout still gets its whole settle window.
-    assign timed_out = state == SETTLING && !valid_sync
+    // Time out from the en edge, whatever the blanking count, unless VALID
+    // rose before the timeout and has stayed high since. A VALID that first
+    // rises after the timeout, or returns after a drop past it, is a timeout.
+    assign timed_out = (state == BLANKING || state == SETTLING) && !valid_in_time
                        && elapsed >= ELAPSED_BITS'(TIMEOUT_CLOCKS);
 
+    // Mark a VALID that rose in time and has not dropped since
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            valid_in_time <= 1'b0;
+        else if (start || !valid_sync)
+            valid_in_time <= 1'b0;
+        else if (elapsed < ELAPSED_BITS'(TIMEOUT_CLOCKS))
+            valid_in_time <= 1'b1;
+    end
+
     // Hold one request while busy
+    assign pending_next = (sample_sync && !sample_last) || (pending && !start);
+
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n)
             pending <= 1'b0;
         else
-            pending <= (sample_sync && !sample_last) || (pending && !start);
+            pending <= pending_next;
     end
 
     // Step through a reading
+    always_comb begin
+        state_next = state;
+        case (state)
+            IDLE:
+                if (start && blank == 8'd0)
+                    state_next = SETTLING;
+                else if (start)
+                    state_next = BLANKING;
+            BLANKING:
+                if (timed_out)
+                    state_next = RESTING;
+                else if (elapsed >= ELAPSED_BITS'(blank))
+                    state_next = SETTLING;
+            SETTLING:
+                if (read_done || timed_out)
+                    state_next = RESTING;
+            RESTING:
+                if (start && blank == 8'd0)
+                    state_next = SETTLING;
+                else if (start)
+                    state_next = BLANKING;
+                else if (rest == '0)
+                    state_next = IDLE;
+            default:
+                state_next = RESTING;
+        endcase
+    end
+
     // Reset leaves the sequencer resting, so en also stays low for the
     // least EN-low time after a reset in the middle of a reading.
     always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) begin
+        if (!reset_sync_n)
             state <= RESTING;
-        end else begin
-            case (state)
-                IDLE:
-                    if (start && blank == 8'd0)
-                        state <= SETTLING;
-                    else if (start)
-                        state <= BLANKING;
-                BLANKING:
-                    if (elapsed >= ELAPSED_BITS'(blank))
-                        state <= SETTLING;
-                SETTLING:
-                    if (read_done || timed_out)
-                        state <= RESTING;
-                RESTING:
-                    if (start && blank == 8'd0)
-                        state <= SETTLING;
-                    else if (start)
-                        state <= BLANKING;
-                    else if (rest == '0)
-                        state <= IDLE;
-                default:
-                    state <= RESTING;
-            endcase
-        end
+        else
+            state <= state_next;
+    end
+
+    // Give busy from a flop, so that it cannot glitch as the state changes
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            busy <= 1'b0;
+        else
+            busy <= pending_next || state_next == BLANKING || state_next == SETTLING;
     end
 
     // Count clocks since en rose
@@ -179,7 +208,5 @@ module drytrip_seq #(
             end
         end
     end
-
-    assign busy = pending || state == BLANKING || state == SETTLING;
 
 endmodule

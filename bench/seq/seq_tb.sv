@@ -161,17 +161,37 @@ module seq_tb #(
             fail($sformatf("%s: en not %b within %0d clocks", what, level, limit));
     endtask
 
-    // Drop VALID for three clocks halfway through the settle wait
-    task automatic drop_once();
-        @(posedge valid_macro);
-        repeat ((SETTLE_CLOCKS - 2) / 2 + 1) @(posedge clk);
-        @(negedge clk);
+    // Drop VALID for three clocks, leaving OT unknown until 1 us after
+    task automatic drop_three_clocks();
         drop_valid = 1'b1;
         ot_blind = 1'b1;
         repeat (3) @(negedge clk);
         drop_valid = 1'b0;
         #(READ_DELAY_NS);
         ot_blind = 1'b0;
+    endtask
+
+    // Drop VALID for three clocks halfway through the settle wait
+    task automatic drop_once();
+        @(posedge valid_macro);
+        repeat ((SETTLE_CLOCKS - 2) / 2 + 1) @(posedge clk);
+        @(negedge clk);
+        drop_three_clocks();
+    endtask
+
+    // Hold VALID low until a time after the next en edge
+    task automatic valid_late(input real delay_ns);
+        hold_valid_low = 1'b1;
+        @(posedge en);
+        #(delay_ns);
+        hold_valid_low = 1'b0;
+    endtask
+
+    // Drop VALID for three clocks at a time after the next en edge
+    task automatic drop_at(input real delay_ns);
+        @(posedge en);
+        #(delay_ns);
+        drop_three_clocks();
     endtask
 
     // Wait for a reading to end and check it
@@ -281,6 +301,30 @@ module seq_tb #(
         hold_valid_low = 1'b0;
         repeat (5) @(negedge clk);
         reading("after timeout", 106.0, 4);
+
+        // No VALID, or a VALID later than the timeout, under the longest blanking
+        hold_valid_low = 1'b1;
+        start_reading("no VALID, blank 255", 106.0, 255);
+        finish_reading("no VALID, blank 255", 106.0, 255, 1'b1, 1'b0);
+        hold_valid_low = 1'b0;
+        repeat (5) @(negedge clk);
+        fork
+            valid_late(28000.0);
+        join_none
+        start_reading("VALID at 28 us, blank 255", 74.0, 255);
+        finish_reading("VALID at 28 us, blank 255", 74.0, 255, 1'b1, 1'b0);
+        wait (hold_valid_low == 1'b0);
+        repeat (5) @(negedge clk);
+        reading("after late VALID", 122.0, 4);
+
+        // VALID in time, then dropped past the timeout while blanking
+        fork
+            drop_at(25500.0);
+        join_none
+        start_reading("VALID dropped at 25.5 us, blank 255", 74.0, 255);
+        finish_reading("VALID dropped at 25.5 us, blank 255", 74.0, 255, 1'b1, 1'b0);
+        wait (ot_blind == 1'b0);
+        repeat (5) @(negedge clk);
 
         // VALID dropping in the settle wait
         fork
