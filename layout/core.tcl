@@ -19,7 +19,8 @@ set startup {
   MSD nmos 1    8   {sense sense VSS}
   MNC nmos 2    8   {start sense VSS}
   MSC nmos 0.3  0.5 {start enb VSS}
-  MSB nmos 0.3  2   {VDD start itail}
+  MSB nmos 0.3  2   {VDD start boost}
+  MSE nmos 0.3  0.13 {boost en itail}
   MVS nmos 0.3  0.5 {ival start VSS}
   MFA nmos 0.15 2   {VDD start a}
 }
@@ -185,10 +186,10 @@ proc half_height {type w l orient} {
 set devices {}
 set straps {}
 
-proc add {row x type w l orient nets {gate route} {dummy 0}} {
+proc add {row x type w l orient nets {gate route} {dummy 0} {side 1}} {
   global devices
   lappend devices [dict create row $row x $x type $type w $w l $l orient $orient \
-    nets $nets gate $gate dummy $dummy]
+    nets $nets gate $gate dummy $dummy side $side]
 }
 
 # PMOS mirror array: dummies at the ends, the tail and valid copies outside,
@@ -232,7 +233,12 @@ set x [expr {$nend + 0.87}]
 set bias {VSS vbp_amp vbp_amp tail itail itail tail vbp_amp vbp_amp VSS}
 for {set i 0} {$i < 10} {incr i} {
   set dummy [expr {$i == 0 || $i == 9}]
-  add N [expr {$x + $i * 2.0}] nmos 1 8 90 [list [lindex $bias $i] itail VSS] strap $dummy
+  set source [expr {$dummy ? "VSS" : ([lindex $bias $i] eq "itail" ? "footd" : "foot")}]
+
+  # Sources run up to the feet beside the drains, so they step away from the
+  # itail strap at the centre
+  set side [expr {$i < 5 ? -1 : 1}]
+  add N [expr {$x + $i * 2.0}] nmos 1 8 90 [list [lindex $bias $i] itail $source] strap $dummy $side
 }
 lappend straps [list N itail [expr {$x + 2.0 - 0.865}] [expr {$x + 16.0 + 0.865}] [expr {$x + 9.0}]]
 set nend [expr {$x + 18.0 + 0.87 + 2.0}]
@@ -241,6 +247,12 @@ set nend [expr {$x + 18.0 + 0.87 + 2.0}]
 set x [expr {$nend + 1.0}]
 foreach {w d g} {0.3 itail enb 0.5 base enb 3 mid hys 3 mid hys} {
   add N $x nmos $w 0.5 0 [list $d $g VSS]
+  set x [expr {$x + 2.0}]
+}
+
+# Foot switches of the op-amp bias legs
+foreach {w d} {0.9 foot 0.3 footd} {
+  add N $x nmos $w 0.13 0 [list $d en VSS]
   set x [expr {$x + 2.0}]
 }
 set nend [expr {$x - 1.0}]
@@ -572,7 +584,7 @@ set rowy [dict create N $yn P $yp]
 set railmetal [dict create N $ynrail P $yprail1]
 
 # Terminal to its track, or to the row's own supply rail
-proc terminal {row cx cy tx ty net others {jog 0.0}} {
+proc terminal {row cx cy tx ty net others {jog 0.0} {side 1}} {
   global rail railmetal
   set toward_band [expr {$row eq "P" ? -1 : 1}]
   if {$net eq [dict get $rail $row]} {
@@ -584,7 +596,7 @@ proc terminal {row cx cy tx ty net others {jog 0.0}} {
   }
   foreach {ox oy onet} $others {
     if {$jog == 0.0 && $onet ne $net && abs($ox - $tx) < 0.45 && ($oy - $ty) * $dir > 0} {
-      set jog 0.7
+      set jog [expr {0.7 * $side}]
     }
   }
   if {$jog != 0.0} {
@@ -627,7 +639,7 @@ foreach d $devices {
       foreach {px py net} $pts { ear $cx $cy $px $py {m1 m2} }
     }
     foreach {px py net} $pts {
-      terminal $row $cx $cy $px $py $net $pts
+      terminal $row $cx $cy $px $py $net $pts 0.0 $side
     }
     set little [small $w $l]
     lassign [dict get $m G] gx gy

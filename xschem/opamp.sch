@@ -16,21 +16,39 @@ mV offset sigma} 290 40 0 0 0.2 0.2 {}
 T {bias unit, also copied by the
 start-up sense in ptat} 150 270 0 0 0.2 0.2 {}
 T {twice the tail} 1030 160 0 0 0.2 0.2 {}
+T {foot switches: the bias legs float in
+power-down, where each long unit
+would leak 9 nA at ff, 125 C. Short
+and narrow leaks least. The diode has
+its own, 0.3 um for 2 units against
+0.9 um for 6, so that the legs keep
+their ratio and no leak returns
+through the diode to the clamped
+itail.} 1140 300 0 0 0.2 0.2 {}
 T {Miller zero nulling} 810 -70 0 0 0.2 0.2 {}
 T {sets the loop
 crossover near 150
 kHz} 810 95 0 0 0.2 0.2 {}
 N 640 -320 960 -320 {lab=VDD}
-N 380 320 960 320 {lab=VSS}
+N 380 440 1100 440 {lab=VSS}
 N 260 -320 260 -220 {lab=VDD}
 N 500 -320 500 -220 {lab=VDD}
 N 960 -320 960 -220 {lab=VDD}
 N 60 -320 60 -220 {lab=VDD}
 N 640 -320 640 -220 {lab=VDD}
-N 80 200 80 320 {lab=VSS}
-N 380 200 380 320 {lab=VSS}
-N 960 200 960 320 {lab=VSS}
-N -120 200 -120 320 {lab=VSS}
+N 80 230 80 360 {lab=footd}
+N 80 390 80 420 {lab=VSS}
+N 80 420 80 440 {lab=VSS}
+N 380 300 960 300 {lab=foot}
+N 960 300 1100 300 {lab=foot}
+N 80 200 40 200 {lab=VSS}
+N 380 230 380 300 {lab=foot}
+N 380 200 430 200 {lab=VSS}
+N 960 230 960 300 {lab=foot}
+N 960 200 1010 200 {lab=VSS}
+N 1100 330 1100 360 {lab=VSS}
+N 1100 360 1100 440 {lab=VSS}
+N -120 200 -120 440 {lab=VSS}
 N 260 0 330 0 {lab=VSS}
 N 430 0 500 0 {lab=VSS}
 N 260 -140 260 -30 {lab=mirror}
@@ -75,9 +93,9 @@ N 60 -320 260 -320 {lab=VDD}
 N 260 -320 500 -320 {lab=VDD}
 N -280 -320 60 -320 {lab=VDD}
 N 500 -320 640 -320 {lab=VDD}
-N -120 320 80 320 {lab=VSS}
-N 80 320 380 320 {lab=VSS}
-N -280 320 -120 320 {lab=VSS}
+N -120 440 80 440 {lab=VSS}
+N 80 440 380 440 {lab=VSS}
+N -280 440 -120 440 {lab=VSS}
 N 260 -160 260 -140 {lab=mirror}
 N 260 -190 260 -160 {lab=mirror}
 N 500 -190 500 -100 {lab=first}
@@ -88,7 +106,7 @@ N 960 -190 960 -40 {lab=vbp}
 N -280 100 -120 100 {lab=itail}
 N 80 100 80 140 {lab=itail}
 C {ipin.sym} -280 -320 0 0 {name=p1 lab=VDD}
-C {ipin.sym} -280 320 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -280 440 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -280 -220 0 0 {name=p3 lab=en}
 C {ipin.sym} -280 200 0 0 {name=p4 lab=enb}
 C {ipin.sym} 600 0 0 1 {name=p5 lab=inp}
@@ -115,3 +133,12 @@ C {lab_wire.sym} 520 -100 0 0 {name=l4 sig_type=std_logic lab=first}
 C {lab_wire.sym} 300 80 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 760 15 0 0 {name=l6 sig_type=std_logic lab=miller}
 C {lab_pin.sym} 600 -220 0 0 {name=l7 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 330 0 0 {name=MF l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 330 0 0 {name=l8 sig_type=std_logic lab=en}
+C {lab_pin.sym} 40 200 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 430 200 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1010 200 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 700 300 0 0 {name=l12 sig_type=std_logic lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 390 0 0 {name=MFD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 390 0 0 {name=l13 sig_type=std_logic lab=en}
+C {lab_wire.sym} 80 330 0 0 {name=l14 sig_type=std_logic lab=footd}

@@ -36,7 +36,11 @@ start-up alone} 2120 -540 0 0 0.2 0.2 {}
 T {diode for MNC} 2000 470 0 0 0.2 0.2 {}
 T {boosts the op-amp
 bias while the
-start-up is on} 1920 -400 0 0 0.2 0.2 {}
+start-up is on} 1920 -520 0 0 0.2 0.2 {}
+T {switch under MSB: the
+stack leaks 0.7 nA in
+power-down, MSB alone 13
+nA at ff, 125 C} 1990 -380 0 0 0.2 0.2 {}
 T {op-amp bias floor, 0.11 uA to 0.42 uA: the op-amp
 no longer stalls in a partial start. Shorter L
 rings the loop at -40 C} 1560 -270 0 0 0.2 0.2 {}
@@ -103,7 +107,9 @@ N 1580 -300 1740 -300 {lab=itail}
 N 1740 -300 1900 -300 {lab=itail}
 N 1900 -300 1980 -300 {lab=itail}
 N 1740 -410 1740 -300 {lab=itail}
-N 1900 -410 1900 -300 {lab=itail}
+N 1900 -410 1900 -390 {lab=boost}
+N 1900 -330 1900 -300 {lab=itail}
+N 1900 -360 1970 -360 {lab=VSS}
 N 1900 -440 1970 -440 {lab=VSS}
 N 2100 340 2100 390 {lab=sense}
 N 2100 340 2180 340 {lab=sense}
@@ -238,6 +244,10 @@ C {lab_pin.sym} 1420 -380 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -440 0 0 {name=l18 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1860 -440 0 0 {name=l19 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1970 -440 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -360 0 0 {name=MSE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -360 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1970 -360 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1900 -400 0 0 {name=l36 sig_type=std_logic lab=boost}
 C {lab_wire.sym} 2100 0 0 0 {name=l21 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2340 -190 0 0 {name=l22 sig_type=std_logic lab=pullup1}
 C {lab_pin.sym} 2410 -140 0 1 {name=l23 sig_type=std_logic lab=VDD}

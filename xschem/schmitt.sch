@@ -9,13 +9,20 @@ T {trigger, x low above the upper threshold} 160 -380 0 0 0.2 0.2 {}
 T {PMOS pair long and
 narrow, crowbar near 1
 uA} 360 -300 0 0 0.2 0.2 {}
-T {NMOS gate area small, because
-these gates sit high in
-power-down and tunnel about 6
-nA/um2 at ff, 125 C} 330 200 0 0 0.2 0.2 {}
+T {input NMOS short, because these
+gates sit high in power-down and
+tunnel about 9 nA/um2 at ff, 125 C.
+The long foot MF sets the pull-down
+strength. It is off in power-down,
+and its leak holds x low, which
+keeps the output quiet as en rises.} 330 170 0 0 0.2 0.2 {}
 T {weak feedback,
 hysteresis 11 to 19% of
 VDD} 560 -260 0 0 0.2 0.2 {}
+T {M5 drain on en: no drain
+voltage in power-down, where
+it would leak 3 nA at ff,
+125 C} 560 140 0 0 0.2 0.2 {}
 T {enable gate and output driver} 860 -380 0 0 0.2 0.2 {}
 T {0.3 um for leakage,
 drives about 40 fF} 1360 -220 0 0 0.2 0.2 {}
@@ -25,7 +32,9 @@ N 300 -400 300 -250 {lab=VDD}
 N 1100 -400 1100 -250 {lab=VDD}
 N 900 -400 900 -250 {lab=VDD}
 N 1300 -400 1300 -150 {lab=VDD}
-N 300 150 300 400 {lab=VSS}
+N 300 180 300 220 {lab=nf}
+N 300 250 300 400 {lab=VSS}
+N 300 150 370 150 {lab=VSS}
 N 900 60 900 400 {lab=VSS}
 N 1300 0 1300 400 {lab=VSS}
 N 300 -150 370 -150 {lab=VDD}
@@ -45,7 +54,6 @@ N 520 -120 520 400 {lab=VSS}
 N 520 -150 590 -150 {lab=VDD}
 N 300 100 700 100 {lab=nm}
 N 700 80 700 100 {lab=nm}
-N 700 -400 700 20 {lab=VDD}
 N 700 50 770 50 {lab=VSS}
 N 300 -50 480 -50 {lab=x}
 N 480 -150 480 -50 {lab=x}
@@ -95,8 +103,8 @@ C {ipin.sym} -100 300 0 0 {name=p4 lab=en}
 C {opin.sym} 1440 -75 0 0 {name=p5 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -250 0 0 {name=M1 l=8u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -150 0 0 {name=M2 l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 50 0 0 {name=M3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 150 0 0 {name=M4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 50 0 0 {name=M3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 150 0 0 {name=M4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 50 0 0 {name=M5 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=M6 l=24u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -250 0 0 {name=M7 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -116,3 +124,8 @@ C {lab_wire.sym} 1000 -160 0 0 {name=l8 sig_type=std_logic lab=y}
 C {lab_wire.sym} 900 0 0 0 {name=l9 sig_type=std_logic lab=ny}
 C {lab_pin.sym} 970 -60 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -250 0 0 {name=l11 sig_type=std_logic lab=en}
+C {lab_pin.sym} 700 20 0 1 {name=l12 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 250 0 0 {name=MF l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 250 0 0 {name=l13 sig_type=std_logic lab=en}
+C {lab_pin.sym} 370 150 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 300 200 0 0 {name=l15 sig_type=std_logic lab=nf}
