@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist layout extracted picture sim main signoff test crossings flow seq plots clean
+.PHONY: all netlist layout extracted picture sim main signoff test crossings ranges hold flow seq plots clean
 
 all: netlist
 
@@ -57,6 +57,17 @@ signoff: netlist extracted
 crossings: netlist extracted
 	tclsh bench/crossings/run.tcl
 
+# The wake and sample benches at both ends of the temperature and supply
+# ranges, outside CI; the results go into doc/crossings.rst
+ranges: netlist extracted
+	signoff sim bench/ranges/ranges.toml wake sample --out build/ranges
+
+# OT_PREV raised 4 us to 0.5 us before VALID at tt and 100 C, inside the
+# hysteresis, outside CI; the readings go into the datasheet
+hold: netlist extracted
+	signoff sim bench/ranges/ranges.toml hold --corner tt --at temp=100 --out build/hold
+	cat build/hold/spec/hold/*/hold.txt
+
 # The sequencer's Icarus bench and its OpenROAD flow, outside sign-off
 seq:
 	mkdir -p build/seq
@@ -82,6 +93,7 @@ test: netlist
 	tclsh tests/seq_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/system_test.tcl
+	tclsh tests/sampled_test.tcl
 	$(PYTHON_EXE) tests/rules_test.py
 
 clean:

@@ -45,20 +45,27 @@ proc sweep::check_log {log} {
     }
 }
 
-# Write a deck around the macro and run it in the run folder
-proc sweep::run {name nodeset_file control} {
+# Open a deck in the run folder with the title and the macro in its harness
+proc sweep::open_deck {deck title} {
     global env
-    set folder $env(SIGNOFF_DIR)
     set root [pwd]
     set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts $channel "* drytrip sweep $name"
+    puts $channel "* $title"
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include $stdcells"
     puts $channel ".include [file join $root spice drytrip.spice]"
     puts $channel ".include [file join $root bench harness.sp]"
+    return $channel
+}
+
+# Write a deck around the macro and run it in the run folder
+proc sweep::run {name nodeset_file control} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set deck [file join $folder $name.sp]
+    set channel [open_deck $deck "drytrip sweep $name"]
     if {$nodeset_file ne ""} {
         puts $channel ".include $nodeset_file"
     }
@@ -213,13 +220,18 @@ proc sweep::main {bench} {
     set vdd [waveform::supply]
     switch -- $bench {
         trip {
-            set ripple [wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]]
+            # A mismatch sample (signoff sets its seed) is judged on the
+            # rising trip and the ripple alone, so it skips the hot wake and
+            # the falling sweep, which took about half of each sample's time.
+            set sample [mismatch_sample]
+            set points [list [list cold -40 $vdd]]
+            if {!$sample} {
+                lappend points [list hot 140 $vdd]
+            }
+            set ripple [wake wake $points]
             set rise [trip cold $vdd -40 140 0.25 rise]
             puts "rise_c = $rise"
-            # A mismatch sample (signoff sets its seed) is judged on the
-            # rising trip and the ripple alone, so it skips the falling
-            # sweep, which took about half of each sample's time.
-            if {[mismatch_sample]} {
+            if {$sample} {
                 puts "mismatch sample $::env(SIGNOFF_SEED): no falling sweep"
             } else {
                 set fall [trip hot $vdd 140 -40 -0.25 fall]
