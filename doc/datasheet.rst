@@ -20,10 +20,9 @@ Every figure below is marked with where it comes from:
 * **model**: the real-number SystemVerilog model ``drytrip_model``,
 * **flow**: the sequencer after the stock OpenROAD flow.
 
-Each figure names its run. The transistor figures come from the sign-off run
-of commit d58ca31, made by ``.ci/run`` in a clean clone (``signoff run
-signoff/drytrip.toml``). The circuits and their netlists have not changed
-since that commit. Figures at "every corner" cover tt (1.2 V, 27 C), slow
+Each figure names its run. Most come from the sign-off run of commit
+2a10bc5, made by ``.ci/run`` in a clean clone (``signoff run
+signoff/drytrip.toml``). Figures at "every corner" cover tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, worst-case resistors, capacitors and bipolars) and fast
 (ff, 1.32 V, 125 C, best-case passives and bipolars).
 
@@ -68,17 +67,27 @@ A reading runs as follows:
 #. Drive OT_PREV with the last reading, then raise EN.
 #. The start-up brings the PTAT loop up. OT and VALID stay below half the
    supply.
-#. VALID rises 6.6 us to 13.5 us after EN. From then on OT follows the
-   temperature. Its state before VALID follows OT_PREV.
+#. VALID rises 6.9 us to 14.0 us after EN (``make ranges`` at commit
+   cc6b756). From then on OT follows the temperature. Its state before VALID
+   follows OT_PREV.
 #. Read OT at least 1 us after VALID rises. By then the PTAT current is
    within 1% of its settled value.
 #. Drop EN. OT and VALID fall at once, and the macro draws its power-down
    current.
 
+Note that a reading from a wake does not flip exactly at the swept trips of
+the electrical table. The start-up overshoot sets the OT Schmitt trigger
+before VALID, so with OT_PREV low a wake reads high from 1.35 C to 1.95 C
+below the swept rising trip, and with OT_PREV high it still reads high down
+to 1.05 C to 2.05 C below the swept falling trip (the sampled trips in the
+electrical table). Within about a degree of either sampled trip, OT can also
+change in the microseconds after the read. The design note on readings from
+a wake describes the cause and the fixes tried.
+
 The sequencer does exactly this. With a blanking count of ``blank`` clocks at
 a clock of f_clk it holds EN high for the blanking count, the VALID time, two
 clocks of synchroniser and a settle wait of ceil(1 us × f_clk) + 1 clocks.
-At 10 MHz that is 11.8 us for the typical VALID time of 10.5 us and a
+At 10 MHz that is 10.6 us for the typical VALID time of 9.3 us and a
 blanking count of 4 (the sequencer's testbench at 10 MHz). It then holds EN
 low for at least 0.2 us before it serves another request.
 
@@ -93,10 +102,12 @@ Timing requirements
      - Reason
    * - OT_PREV held
      - from the EN rising edge until VALID is high
-     - OT_PREV sets the hysteresis switch until VALID. A change less than
-       about 1 us before VALID leaves the sense node short of its new level
-       when VALID enables the OT buffer, so the old state is kept, and the
-       step disturbs the PTAT current by about 1.5%.
+     - OT_PREV sets the hysteresis switch until VALID. At tt and 100 C,
+       inside the hysteresis, OT_PREV raised 4 us, 3 us, 2 us or 1.5 us
+       before VALID read high, and raised 1 us or 0.5 us before VALID was
+       lost (``make hold`` on commit bfa60b3), so a change must come at least
+       1.5 us before VALID. Hold it from the EN edge, as the sequencer
+       does.
    * - OT read after VALID
      - at least 1 us
      - The PTAT current settles to 1% by then at every corner.
@@ -138,89 +149,105 @@ corner.
      - 110.9
      - 113.1
      - C
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Rising trip, 30 mismatch samples at tt
-     - 101.4
-     - 110.8 (mean)
-     - 117.6
+     - 104.9
+     - 111.2 (mean)
+     - 115.6
      - C
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Rising-trip sigma, 30 samples at tt
      -
-     - 3.41
+     - 2.81
      -
      - C
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Falling trip, every corner
      - 90.4
      - 90.4
      - 92.4
      - C
-     - extracted, make plots run of 776ad62
+     - extracted, sign-off run of 2a10bc5
    * - Hysteresis (rising less falling trip)
-     - 20.25
+     - 20.5
      - 20.5
      - 20.75
      - C
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
+   * - Rising trip read from a wake, OT_PREV low
+     - 109.3
+     - 109.3
+     - 111.2
+     - C
+     - extracted, sign-off run of 2a10bc5 (tt, fast) and signoff sim of
+       e27e09a (slow)
+   * - Falling trip read from a wake, OT_PREV high
+     - 88.8
+     - 88.8
+     - 90.3
+     - C
+     - extracted, sign-off run of 2a10bc5 (tt, fast) and signoff sim of
+       e27e09a (slow)
    * - Rising-trip shift over 1.08 V to 1.32 V, tt
      -
      - 0.25
      -
      - C
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - VALID time from EN, every corner
-     - 7.9
-     - 8.9
+     - 8.8
+     - 9.3
      - 10.5
      - us
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - VALID time from EN, -40 C and 125 C at 1.08 V and 1.32 V
-     - 6.6
+     - 6.9
      -
-     - 13.5
+     - 14.0
      - us
-     - extracted, sign-off run of d58ca31
+     - extracted, make ranges of cc6b756
    * - Error of the PTAT current from VALID to the read 1 us later
-     -
-     - 0.63
-     - 0.80
+     - 0.54
+     - 0.60
+     - 0.62
      - %
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Supply current, awake, tt
      -
-     - 4.37
+     - 4.36
      -
      - uA
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Supply current, power-down, fast, 1.32 V, 125 C
      -
      -
-     - 148
+     - 27.8
      - nA
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Phase margin of the PTAT loop
-     - 57.4
-     - 66.3
-     - 75.3
+     - 57.6
+     - 66.4
+     - 75.4
      - deg
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - V(R_T1) after start-up, share of VT ln 8
      - 101.2
      - 102.4
      - 104.7
      - %
-     - extracted, sign-off run of d58ca31
+     - extracted, sign-off run of 2a10bc5
    * - Core area (bounding box)
      -
-     - 39,628
+     - 40,129
      -
      - um2
-     - layout of d58ca31
+     - layout of 2a10bc5
 
-OT and VALID stay below 49.9% of VDD from the EN edge until VALID at every
-corner and at both ends of the temperature and supply ranges (extracted,
-sign-off run of d58ca31).
+OT and VALID stay below 49.8% of VDD from the EN edge until VALID at every
+corner (extracted, sign-off run of 2a10bc5), and below 49.9% at both ends of
+the temperature and supply ranges (make ranges of cc6b756). A reading from a
+wake flips at the trips read from a wake, not at the swept ones (see A
+reading).
 
 Real-number model
 -----------------
@@ -248,37 +275,37 @@ defaults are the fit at tt.
      - 113.05
      - 110.24
      - C
-     - model, signoff sim of c1adfc4
+     - model, sign-off run of 2a10bc5
    * - Rising trip, transistors, same bench
      - 110.88
      - 113.12
-     - 110.88
+     - 111.12
      - C
-     - extracted, signoff sim of c1adfc4
+     - extracted, sign-off run of 2a10bc5
    * - Model against transistors (limit 2 C)
      - 0.07
      - 0.08
-     - 0.64
+     - 0.89
      - C
-     - model, signoff sim of c1adfc4
+     - model, sign-off run of 2a10bc5
    * - Falling trip, model
      - 89.97
      - 91.99
      - 89.48
      - C
-     - model, signoff sim of c1adfc4
+     - model, sign-off run of 2a10bc5
    * - VALID time, fitted
-     - 8.95
-     - 10.52
-     - 7.89
+     - 9.32
+     - 10.50
+     - 8.79
      - us
-     - model, signoff sim of c1adfc4
+     - model, sign-off run of 2a10bc5
    * - Average supply current at one reading per millisecond
-     - 0.121
+     - 0.117
      - 0.084
-     - 0.312
+     - 0.196
      - uA
-     - model, signoff sim of c1adfc4
+     - model, sign-off run of 2a10bc5
 
 The average current is taken with the sequencer at 10 MHz and its longest
 blanking count of 255, which holds EN high for 26.6 us a reading. The
@@ -293,7 +320,57 @@ Sequencer
 + 1 clocks, the timeout of 25 us from the EN edge and the EN-low time of
 ceil(0.2 us × f_clk) clocks. It synchronises VALID, OT and ``sample`` with two
 flops each, so hold ``sample`` high for at least two clocks. Requests made
-while a reading is under way are served as one more reading.
+while a reading is under way are served as one more reading. ``busy`` comes
+from a flop, so it does not glitch as the state changes.
+
+Connect ``en`` to EN, ``ot_latched`` to OT_PREV, and OT and VALID to ``ot``
+and ``valid``. Set ``CLOCK_KHZ`` to your clock, program the blanking count at
+the ``blank`` pins, and raise ``sample`` to request a reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - Up to 10 MHz
+   * - rst_n
+     - input
+     - Asserted asynchronously, released on a clock edge
+   * - sample
+     - input
+     - A rising edge requests one reading. Requests made while busy are
+       served as one more reading.
+   * - blank[7:0]
+     - input
+     - Clocks to wait after EN rises before VALID is looked at
+   * - valid, ot
+     - input
+     - From the macro, each through its own two-flop synchroniser
+   * - en
+     - output
+     - To the macro's EN
+   * - ot_latched
+     - output
+     - The last reading, to the macro's OT_PREV. It changes only on the
+       clock edge at which en falls.
+   * - busy
+     - output
+     - A request is pending or a reading is under way
+   * - timeout
+     - output
+     - The last reading saw no VALID within 25 us of the EN edge.
+       ot_latched kept its value.
+
+The timeout counts from the EN edge whatever the blanking count. A reading
+whose VALID has not risen by then ends at once with ``timeout`` set and
+``ot_latched`` unchanged, and so does one whose VALID rose in time but
+dropped after the timeout. A blanking count longer than the timeout is
+served only when VALID rose in time and stayed high. Do not change ``blank``
+while ``busy`` is high, because the blanking count is compared with the
+clocks since the EN edge throughout the blanking.
 
 .. list-table::
    :header-rows: 1
@@ -303,22 +380,22 @@ while a reading is under way are served as one more reading.
      - Source
    * - Failed checks of its testbench on the model, 1 MHz and 10 MHz
      - 0
-     - Icarus, signoff sim of a37a918
+     - Icarus, sign-off run of 2a10bc5
    * - Unknown outputs after reset
      - 0
-     - Icarus, signoff sim of a37a918
+     - Icarus, sign-off run of 2a10bc5
    * - Routing, antenna and DRC violations
      - 0
-     - flow, signoff sim of a37a918
+     - flow, sign-off run of 2a10bc5
    * - Setup slack, slow corner, 10 MHz, 5% derate
-     - 78.6 ns
-     - flow, signoff sim of a37a918
+     - 78.3 ns
+     - flow, sign-off run of 2a10bc5
    * - Hold slack, fast corner, 5% derate
-     - 0.13 ns
-     - flow, signoff sim of a37a918
+     - 0.12 ns
+     - flow, sign-off run of 2a10bc5
    * - Area
-     - 2,841 um2 at 36% utilisation
-     - flow, signoff sim of a37a918
+     - 3,251 um2 at 35% utilisation
+     - flow, sign-off run of 2a10bc5
 
 The flow's KLayout DRC leaves out the kit's density rules, which apply to the
 whole chip after its fill.
@@ -326,16 +403,12 @@ whole chip after its fill.
 System run
 ----------
 
-The sequencer was synthesised for a 1 MHz clock to sg13g2_stdcell (110
+The sequencer was synthesised for a 1 MHz clock to sg13g2_stdcell (121
 cells) and simulated as transistors with the macro (extracted core) in
 ngspice, the clock through a standard-cell buffer. Its en and ot_latched
 drive the macro's EN and OT_PREV, and the macro's OT and VALID drive its
-synchronisers. The figures are from ``signoff sim`` of the system bench at
-each corner with the bench of commit 88b673c (extracted, with the
-sequencer as transistors), run before that commit on copies of the working
-tree whose bench differed from it only in comments and blank lines (the
-sign-off run of the project's CI on commit 8f6931b gave the same figures);
-the time is from the last rise of VALID to the fall of EN that ends the
+synchronisers. The figures are from the sign-off run of commit 2a10bc5
+(extracted, with the sequencer as transistors); the time is from the last rise of VALID to the fall of EN that ends the
 reading, the lesser of the two where a case has two readings.
 
 .. list-table::
@@ -348,19 +421,19 @@ reading, the lesser of the two where a case has two readings.
      - fast
    * - Two at 122 C from a reset, the second with ot_latched high
      - high, high
-     - high, high; 3.56 us
-     - high, high; 3.67 us
-     - high, high; 3.27 us
+     - high, high; 3.13 us
+     - high, high; 3.22 us
+     - high, high; 3.39 us
    * - Two at 98 C from a reset
      - low, low
-     - low, low; 3.74 us
-     - low, low; 3.37 us
-     - low, low; 3.57 us
+     - low, low; 3.12 us
+     - low, low; 3.02 us
+     - low, low; 3.80 us
    * - One at 106 C from ot_latched high, set by an initial condition
      - high
-     - high; 3.47 us
-     - high; 3.17 us
-     - high; 3.64 us
+     - high; 3.81 us
+     - high; 3.78 us
+     - high; 3.83 us
 
 No sequencer output stood between 20% and 80% of the supply at a falling
 clock edge, and no flop changed state away from a rising clock edge. The

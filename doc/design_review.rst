@@ -6,7 +6,12 @@ reading of the plan gave S1 and S2, and a review of the built schematic macro
 and of the plan for layout, model, sequencer and system run gave L1 to L11.
 The new start-up and VALID detection were then written up in the design note
 on the wake-up, and one reviewer who had only the specification and that note
-worked concrete cases through it (W1 to W5). Each finding below names the
+worked concrete cases through it (W1 to W5). A review of the drawn macro
+gave N5, N6 and N8 for the macro as it is (N1 to N4 and N7 concern the second
+sense point, which is not built yet). The sense hold, read window and supply
+detector were written up in the design note on readings from a wake, built
+on branches, and one reviewer who had only the specification and that note
+ran cases on the built design (D1 to D4). Each finding below names the
 failing case, its severity, the fix that went into the design, and the test or
 run that covers it. A finding whose part is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -254,6 +259,77 @@ part stands in ``signoff/pending``.
      - The claims are held by project rows and the crossings instead of a
        table in the note.
      - The rows named in W4 and the range crossing notes.
+   * - N5
+     - The sequencer judged its timeout only after the blanking count and
+       only while VALID was low, so with a blanking count over 25 us a VALID
+       at 28 us read as good, and a macro that never raised VALID kept EN
+       high for the whole count (255 us at 1 MHz).
+     - Minor
+     - The timeout counts from the EN edge whatever the blanking count. A
+       VALID that rises after it, or returns after a drop past it, ends the
+       reading as a timeout. ``busy`` comes from a flop.
+     - Sequencer bench cases "no VALID, blank 255", "VALID at 28 us, blank
+       255" and "VALID dropped at 25.5 us, blank 255" at 1 MHz and 10 MHz
+       (row ``seq_bench``). The sequencer before the change fails 7 checks
+       there.
+   * - N6
+     - OT_PREV raised 1 us or 0.5 us before VALID was lost, while the
+       datasheet gave a hold of about 1 us.
+     - Minor
+     - The datasheet states the hold as measured: a change 1.5 us before
+       VALID is kept, one 1 us before it is lost.
+     - ``make hold`` (bench ``hold`` of the range configuration), at tt and
+       100 C; the datasheet names its run.
+   * - N8
+     - A wake read near a trip disagreed with the swept trips: the start-up
+       overshoot pulled sns low and flipped the OT Schmitt trigger before
+       VALID, so with OT_PREV low a wake read high from 108.75 C at tt
+       against a swept rising trip of 110.9 C, and with OT_PREV high OT fell
+       2.3 us after VALID at 89 C.
+     - Serious
+     - Not fixed. A hold of sns until the current settles with a 4 us read
+       window was built and kept off the macro, because sns moves too slowly
+       near the trip to decide within the window (design failure notes,
+       "Sense node too slow for a read window").
+     - Bench ``sampled`` at every corner, rows ``sampled_rise``,
+       ``sampled_fall`` and ``late_edges``, unmet and in
+       ``signoff/pending`` with their figures.
+   * - D1
+     - With the supply detector, a dip of the supply to 0.9 V, 0.8 V or
+       0.7 V with EN high left VALID high for 1.5 us to 3.1 us while I was
+       4% to 28% low at tt and 115 C, and OT read a wrong 0 for up to 2 us
+       under VALID. At the slow corner and -40 C no 1 us dip tripped the
+       detector at all.
+     - Serious
+     - The detector was kept off the macro (design failure notes, "Supply
+       detector and the sweeps' operating points"). A detector for dips must
+       act within a few hundred nanoseconds or gate VALID directly.
+     - Ramp bench, row ``ramp_settling``, unmet and in ``signoff/pending``.
+       The dip decks of the review are not part of the project.
+   * - D2
+     - The sampled bench's fine falling sweep started at 120 C from
+       nodesets in a state with VALID and OT near 0 V and found no
+       crossing, so its rows were not measured.
+     - Serious
+     - The sweeps run over the whole range in 0.25 C steps from a wake
+       again (design failure notes, "Fine sweeps started inside the range of
+       the hysteresis").
+     - Trip, line, model and sampled benches at every corner.
+   * - D3
+     - When ``rdy`` fell in a dip, the hold drove sns 13 ns to 32 ns before
+       VALID fell, so OT read the held level under VALID.
+     - Minor
+     - Goes with the read window, which is not in the macro. A hold must act
+       only after VALID has fallen.
+     - None while the window is off the macro.
+   * - D4
+     - The note gave the detector's hysteresis as 20 mV to 65 mV (70 mV
+       measured at tt and 27 C), the window resistor as 1.35 Mohm (about
+       1.2 Mohm by the kit's formula), and the high-side hold as gated by en
+       (it is switched by the slowed ``rdy`` only).
+     - Minor
+     - The note is corrected.
+     - None.
 
 Raised without a failing case
 -----------------------------

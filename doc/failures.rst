@@ -383,3 +383,98 @@ rail replaced by a VSS label); on a patched copy it gives
 ``dly VSS`` for both capacitor halves and nothing else, and
 ``signoff sim signoff/drytrip.toml ramp --corner slow`` reads ramp_quiet
 53.5% against at most 50%. The CI run of 9c9edd2 caught it.
+
+Power-down current through the op-amp's bias legs
+-------------------------------------------------
+
+The power-down current was 148 nA at ff, 1.32 V, 125 C. A breakdown of every
+device's terminal currents at the end of the wake bench's power-down window
+gave 37.5 nA in the op-amp's output sink (its gate at VSS, vbp clamped high),
+30.5 nA from hys held high (mostly gate tunnelling of the hysteresis switch),
+19 nA of gate tunnelling in the Schmitt inputs held at VDD, and 12.8 nA each
+in the start-up boost and the mirror clamp path. At ff and 125 C a W=1, L=8 um
+NMOS leaks 9.4 nA with its gate at VSS, and NMOS gate tunnelling is about ten
+times the PMOS figure.
+
+Four steps were measured in a copy of the wake deck at the fast corner: hys
+held low in power-down (110.7 nA), one shared foot switch under the op-amp's
+diode, tail and output sink (58.4 nA), separate feet with the Schmitt's
+feedback device returned to its enable (44.0 nA), and a short Schmitt input
+pair over a long foot gated by the enable (27.8 nA). The shared foot failed as
+a design: the diode carried the sink's leakage backwards into the clamped
+bias node. Each leg now has its own foot, sized for the leg's ratio. Parking
+the Schmitt inputs low was tried at cell level and drew more (27.3 nA a cell
+against 14.8 nA parked high), so the inputs stay parked high. In
+``signoff sim signoff/drytrip.toml wake --corner fast`` at commit c4ae8ef the
+power-down current is 27.8 nA.
+
+Sense node too slow for a read window
+-------------------------------------
+
+To make a reading from a wake agree with the swept trips (review finding N8),
+sns was held from the EN edge until an internal ready signal at the level
+that OT_PREV selects, and VALID was delayed by a read window of about 4 us
+after it (the design note on readings from a wake). Built and measured on a
+branch (commit 1ae22ff), the sampled trips of ``signoff sim
+signoff/drytrip.toml sampled`` still lay 2.65 C, 2.15 C and 3.15 C above the
+swept rising trips at tt, slow and fast, and 2.15 C, 2.05 C and 2.35 C below
+the falling ones, with 5, 5 and 8 OT edges after VALID + 1 us. The hold works:
+the start-up no longer sets the state. The cause is the sense node itself.
+About 320 fF (the OT Schmitt's long input PMOS, the collectors of Qs and the
+wiring) is moved by only 13 nA to 18 nA of net current at 1 C past the trip,
+so sns needs 12.7 us to fall from VDD to the Schmitt's threshold at 1 C of
+overdrive, and 8.7 us to rise from VSS. Meeting 1 C with this node would push
+VALID near 25 us. The window also added 4 us to every VALID time and stopped
+ngspice at ``rdy`` in some wakes until its switches were driven through two
+slow inverters.
+
+The change was kept off the macro, so the sampled rows (``sampled_rise``,
+``sampled_fall``, ``late_edges``) stand in the pending list with the figures
+of the macro as it is. The sense node needs a comparator input about three
+times smaller on sns, a larger load current, or a hold level near the
+threshold before the window can meet them.
+
+Supply detector and the sweeps' operating points
+------------------------------------------------
+
+A supply detector (a bandgap-style comparator of one and eight npn13G2 units
+on a rail switched by EN, holding ival low below about 0.95 V) met
+``ramp_settling`` on a branch (commit 6389332): 0.37%, 0.19% and 0.25% at tt,
+slow and fast in ``signoff sim signoff/drytrip.toml ramp``, and a dip to 0.7 V
+restarted VALID in every corner tried. It was kept off the macro for two
+reasons. First, with it in the macro the temperature sweeps' operating point
+at ff, 1.32 V, 140 C no longer converged from the wake's nodesets (gmin and
+source stepping both failed), so the trip bench could not run at the fast
+corner. A 1 Tohm shunt on every node let that point converge, but then the
+rising sweep at the fast corner never saw OT rise. Second, its rising
+threshold spreads with a sigma of 34.6 mV over 30 mismatch samples at tt,
+so at three sigma it passes 1.08 V and VALID would never rise at the low end
+of the supply. Narrower spreads (two and 32 units, four and 32 units) missed a
+dip at -40 C or released 8 us to 17 us late. ``ramp_settling`` stays in the
+pending list.
+
+Fine sweeps started inside the range of the hysteresis
+------------------------------------------------------
+
+To cut the trip bench's time, each trip was found by a coarse sweep in 2 C
+steps, then a fine sweep in 0.25 C steps started from the state that the
+coarse deck reached, written as nodesets. Inside the hysteresis both states of
+OT solve the circuit, and ngspice's operating point from such nodesets failed
+to converge directly and fell back to gmin stepping, which landed on the OT
+high state even from the exact OT low solution (at 100 C and 110 C at tt).
+Starting the fine sweep 27 C before the coarse crossing avoided that at tt,
+where the whole trip run took 119 s against 148 s, but at the slow corner the
+fine falling sweep's operating point at 120 C failed as well. The trip, line,
+model and sampled benches sweep the whole range in 0.25 C steps from a wake
+again. A mismatch sample still skips the hot wake, which its rows do not use.
+
+Hold bench kept its first OT_PREV edge
+--------------------------------------
+
+The first run of the OT_PREV hold bench read high for every lead from 4 us
+down to 0.5 us. ``destroy all`` at the end of each wake had removed the
+vector that held VALID's time, so every wake after the first failed to set a
+new edge and ran with the 4 us lead again; the errors stood in the run's log,
+not in the file that the bench writes. VALID's time is now kept in a string
+variable. Run again, a change 1.5 us before VALID is kept and one 1 us before
+it is lost, as the datasheet states.

@@ -88,4 +88,5 @@ loop can run supply-limited at 40% to 60% of I for tens of microseconds while
 the comparator's reference, which falls with the supply, is already met.
 VALID then rises before I has settled, and the project row ``ramp_settling``
 stays open. A supply detector with a threshold between the loop's lowest
-working supply and 1.08 V is the remaining fix.
+working supply and 1.08 V met the row, but was too slow for supply dips and
+is not in the macro. The design note on readings from a wake describes it.

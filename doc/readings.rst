@@ -1,0 +1,98 @@
+Readings from a wake
+====================
+
+This note describes two changes that were designed to make a reading taken
+from a wake agree with the trips that a temperature sweep finds, and to hold
+VALID off while the supply ramps. Both were built and measured on branches
+and reviewed, and neither is in the macro yet, because each failed a case
+that the macro must meet. You need the note to judge the sampled trips, the
+time at which OT may be read and the behaviour through a supply ramp, and to
+take up either change again.
+
+The problem
+-----------
+
+The trips are defined by a slow sweep from a woken state, where sns and the OT
+Schmitt trigger always follow the settled current. A reading instead starts
+from power-down. During the start-up the PTAT current overshoots (to about
+121% of its settled value at tt, 5 us after EN), which drives Qs on at any
+temperature, pulls sns close to VSS and flips the core of the OT Schmitt
+trigger. Near the rising trip only the small difference between the load and
+Qs currents then recharges sns, so the state at VALID depends on the
+start-up rather than on the temperature. The bench ``sampled`` measures this:
+it bisects over wakes read 1 us after VALID for the temperature at which the
+reading flips, and counts the OT edges after that read.
+
+With EN high while the supply ramps, the comparator's reference falls with
+the supply and is met while the loop still runs supply-limited, so VALID rises
+with I several percent short (row ``ramp_settling``).
+
+Sense hold and read window
+--------------------------
+
+The VALID chain was split in two:
+
+* The comparator on ival and its RC delay give an internal ready signal
+  ``rdy``, made by a third instance of the Schmitt cell. It rises once I has
+  settled within 1%, exactly as VALID did before.
+* From the EN edge until ``rdy``, sns is held on the side that OT_PREV
+  selects: at VDD through a PMOS pair when OT_PREV is low, at VSS through an
+  NMOS stack gated by en, OT_PREV and NOT ``rdy`` when it is high. Both are
+  switched from a copy of ``rdy`` slowed to a few nanoseconds by two long
+  inverters, because a sharp switch edge coupled into sns stopped ngspice at
+  ``rdy`` in some wakes.
+* At ``rdy`` the hold lets go, and sns settles from the settled current with
+  the hysteresis state still taken from OT_PREV, for a read window set by an
+  RC of about 1.2 Mohm of rppd and 2.45 pF of cap_cmim, recharged within
+  100 ns when ``rdy`` falls. VALID rises about 4 us after ``rdy``.
+
+The hold does what it should: the start-up no longer sets the state. The
+window is too short for the sense node, though. About 320 fF on sns is moved
+by only 13 nA to 18 nA of net current at 1 C past the trip, so sns needs
+12.7 us to reach the Schmitt threshold from VDD at 1 C of overdrive. The
+sampled trips lay 2.15 C to 3.15 C from the swept ones at the three corners,
+with 5 to 8 OT edges after the read, and the window added 4 us to every VALID
+time. A sense node about three times faster (a smaller comparator input on
+sns, a larger load current, or a hold level near the threshold) is needed
+before a window of a few microseconds can meet 1 C.
+
+The review found one more fault: when ``rdy`` falls in a supply dip, the hold
+drives sns 13 ns to 32 ns before VALID falls, so a hold must act only after
+VALID has fallen.
+
+Supply detector
+---------------
+
+A supply detector holds ival low, as the start-up does, until VDD has passed
+a threshold between the loop's lowest working supply (0.76 V to 0.90 V over
+the corners and temperatures) and 1.08 V, so that the whole delay chain runs
+from the moment the supply is good. Its own rail is switched from VDD by a
+long PMOS gated by enb, so it draws nothing in power-down. A bandgap-style
+comparator sets the threshold: an npn pair of one and eight units, whose bases
+sit at the rail, carries equal currents where the rail equals VBE plus the
+PTAT drop across rhigh resistors, and a second stage turns that into ``ok``.
+The falling threshold lies between 0.93 V and 0.97 V from -40 C to 125 C at
+every corner without mismatch, and a switch across part of the lower resistor
+gives about 40 mV to 70 mV of hysteresis.
+
+It met ``ramp_settling`` at all three corners (0.19% to 0.37%), but three
+cases failed:
+
+* It is slow. A dip of the supply to 0.9 V to 0.7 V with EN high left VALID
+  high for 1.5 us to 3.1 us while I was 4% to 28% low at tt, and at the slow
+  corner and -40 C no 1 us dip tripped it at all.
+* Its rising threshold spreads with a sigma of 34.6 mV over 30 mismatch
+  samples at tt, so at three sigma it passes 1.08 V.
+* With it in the macro, the temperature sweeps' operating point at the fast
+  corner and 140 C no longer converged from the wake's nodesets.
+
+A detector that acts within a few hundred nanoseconds, with a spread of a
+third of this one, is needed.
+
+Results
+-------
+
+The macro as it is keeps the behaviour described under the problem. The
+rows ``sampled_rise``, ``sampled_fall``, ``late_edges`` and ``ramp_settling``
+stand in the pending list with the figures of its sign-off run, and the
+design failure notes give the runs of both changes.
