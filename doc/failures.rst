@@ -372,6 +372,17 @@ nine cases are clean at trtol 1 is a finding of these runs, not a bound,
 and a later change of the circuit or of ngspice can bring a flip back; the
 judge then voids that case and the system rows fail.
 
+To cut CI time, the system run's relative tolerance was set back to
+ngspice's own 1e-3 (from the header's 1e-4), with trtol 1 kept. The 106 C
+deck of ``signoff sim signoff/drytrip.toml system --corner tt --at
+temp=106`` on the tree of commit 50e8420, run again with that one change,
+took 7,692 time points against 9,590 and read right with no flip, but
+``signoff sim signoff/system.toml system --corner fast --at temp=98`` on the
+tree of a506a0d with the change voided its run for one flop changing away
+from a clock edge. The same deck with the clock's pieces at 0.5 ns or 1 ns
+instead of 0.25 ns took 10,309 and 10,176 time points. The bench keeps
+reltol 1e-4 and the 0.25 ns pieces.
+
 Planted capacitor fault stopped applying after the redraw
 -----------------------------------------------------------
 
