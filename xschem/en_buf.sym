@@ -7,16 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 80 -50 80 50 {}
-L 4 80 50 -80 50 {}
-L 4 -80 50 -80 -50 {}
-L 4 0 -70 0 -50 {}
-B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout sim_pinnumber=1}
-T {VDD} 5 -48 0 0 0.2 0.2 {}
-L 4 0 70 0 50 {}
-B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout sim_pinnumber=2}
-T {VSS} 5 34 0 0 0.2 0.2 {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+L 4 0 -90 0 -70 {}
+B 5 -2.5 -92.5 2.5 -87.5 {name=VDD dir=inout sim_pinnumber=1}
+T {VDD} 5 -68 0 0 0.2 0.2 {}
+L 4 0 90 0 70 {}
+B 5 -2.5 87.5 2.5 92.5 {name=VSS dir=inout sim_pinnumber=2}
+T {VSS} 5 54 0 0 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=ENABLE dir=in sim_pinnumber=3}
 T {ENABLE} -75 -36 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {enb} 75 -6 0 1 0.2 0.2 {}
 L 4 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=hys dir=out sim_pinnumber=9}
 T {hys} 75 14 0 1 0.2 0.2 {}
-T {@symname} -80 -72 0 0 0.3 0.3 {}
-T {@name} 80 -66 0 1 0.2 0.2 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=hold dir=out sim_pinnumber=10}
+T {hold} 75 34 0 1 0.2 0.2 {}
+T {@symname} -80 -92 0 0 0.3 0.3 {}
+T {@name} 80 -86 0 1 0.2 0.2 {}

@@ -277,10 +277,10 @@ xen en_pin en_in vdd 0 sg13g2_buf_2
 rotp otp_src otp_in 1k
 xotp otp_pin otp_in vdd 0 sg13g2_buf_1
 
-xbuf vdd 0 en_pin otp_pin ot 0 en enb hys en_buf
+xbuf vdd 0 en_pin otp_pin ot 0 en enb hys hold en_buf
 xcore vdd 0 en enb hys sns ival vbp vbp core
 vival ival 0 {vdd/2}
-xost vdd 0 sns 0 ot schmitt
+xost vdd 0 sns 0 0 0 ot ot_schmitt
 
 * estimated wire loads
 cw_en en 0 15f
