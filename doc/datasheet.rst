@@ -47,7 +47,7 @@ Pins
    * - OT_PREV
      - input
      - The last reading. It sets the hysteresis state from the EN edge
-       until VALID.
+       until about 0.3 us after VALID.
    * - OT
      - output
      - High above the rising trip until the falling trip. Low in power-down
@@ -68,21 +68,20 @@ A reading runs as follows:
 #. The start-up brings the PTAT loop up. OT and VALID stay below half the
    supply.
 #. VALID rises 6.9 us to 14.0 us after EN (``make ranges`` at commit
-   cc6b756). From then on OT follows the temperature. Its state before VALID
-   follows OT_PREV.
+   cc6b756). OT settles within a few hundred nanoseconds and then follows
+   the temperature. The hysteresis state follows OT_PREV until about 0.3 us
+   after VALID.
 #. Read OT at least 1 us after VALID rises. By then the PTAT current is
    within 1% of its settled value.
 #. Drop EN. OT and VALID fall at once, and the macro draws its power-down
    current.
 
-Note that a reading from a wake does not flip exactly at the swept trips of
-the electrical table. The start-up overshoot sets the OT Schmitt trigger
-before VALID, so with OT_PREV low a wake reads high from 1.35 C to 1.95 C
-below the swept rising trip, and with OT_PREV high it still reads high down
-to 1.05 C to 2.05 C below the swept falling trip (the sampled trips in the
-electrical table). Within about a degree of either sampled trip, OT can also
-change in the microseconds after the read. The design note on readings from
-a wake describes the cause and the fixes tried.
+Note that a reading from a wake flips within a few tenths of a degree of
+the swept trips of the electrical table (the sampled trips there). Until
+VALID, sns is held at the switching point of the OT Schmitt trigger, so the
+start-up overshoot sets no state. Within a few tenths of a degree of a trip,
+OT can take longer to settle, and a wake closer still can settle after the
+read. The design note on readings from a wake describes the hold.
 
 The sequencer does exactly this. With a blanking count of ``blank`` clocks at
 a clock of f_clk it holds EN high for the blanking count, the VALID time, two
@@ -101,13 +100,13 @@ Timing requirements
      - Value
      - Reason
    * - OT_PREV held
-     - from the EN rising edge until VALID is high
-     - OT_PREV sets the hysteresis switch until VALID. At tt and 100 C,
-       inside the hysteresis, OT_PREV raised 4 us, 3 us, 2 us or 1.5 us
-       before VALID read high, and raised 1 us or 0.5 us before VALID was
-       lost (``make hold`` on commit bfa60b3), so a change must come at least
-       1.5 us before VALID. Hold it from the EN edge, as the sequencer
-       does.
+     - from the EN rising edge until the read, 1 us after VALID
+     - OT_PREV sets the hysteresis switch until a copy of VALID delayed by
+       about 0.3 us. Before the hold of sns, OT_PREV raised 1.5 us or more
+       before VALID read high at tt and 100 C, and raised 1 us or 0.5 us
+       before VALID was lost (``make hold`` on commit bfa60b3). That bench
+       has not been run since. Hold OT_PREV from the EN edge until EN
+       falls, as the sequencer does.
    * - OT read after VALID
      - at least 1 us
      - The PTAT current settles to 1% by then at every corner.

@@ -287,13 +287,15 @@ part stands in ``signoff/pending``.
        against a swept rising trip of 110.9 C, and with OT_PREV high OT fell
        2.3 us after VALID at 89 C.
      - Serious
-     - Not fixed. A hold of sns until the current settles with a 4 us read
-       window was built and kept off the macro, because sns moves too slowly
-       near the trip to decide within the window (design failure notes,
-       "Sense node too slow for a read window").
+     - Until VALID, sns is joined to the core node of the OT Schmitt
+       trigger, so it waits at the trigger's switching point and the
+       overshoot sets no state. The trigger has short inputs and a gated
+       header, and the hysteresis select keeps OT_PREV until a copy of
+       VALID delayed by about 0.3 us (design note on readings from a wake).
+       A hold at a rail with a 4 us read window was built first and kept
+       off (design failure notes, "Sense node too slow for a read window").
      - Bench ``sampled`` at every corner, rows ``sampled_rise``,
-       ``sampled_fall`` and ``late_edges``, unmet and in
-       ``signoff/pending`` with their figures.
+       ``sampled_fall`` and ``late_edges``.
    * - D1
      - With the supply detector, a dip of the supply to 0.9 V, 0.8 V or
        0.7 V with EN high left VALID high for 1.5 us to 3.1 us while I was

@@ -478,3 +478,28 @@ new edge and ran with the 4 us lead again; the errors stood in the run's log,
 not in the file that the bench writes. VALID's time is now kept in a string
 variable. Run again, a change 1.5 us before VALID is kept and one 1 us before
 it is lost, as the datasheet states.
+
+Short Schmitt inputs and a delayed hysteresis select, without a hold
+--------------------------------------------------------------------
+
+The first two steps against review finding N8 left sns free during the
+start-up. First, the OT Schmitt trigger was given short input devices and a
+long header gated by its enable, VALID, so the overshoot could no longer
+flip its core before VALID and sns carried less capacitance. In ``signoff
+sim signoff/drytrip.toml sampled --corner tt`` this cut the gaps to 0.55 C
+(rising) and 0.35 C (falling), with one OT edge after the read. Second, the
+hysteresis select was kept on OT_PREV until a copy of VALID delayed by about
+0.34 us, so that a state still wrong at VALID would not be locked in. At tt
+it left every rising wake as it was, because the trigger's own hysteresis
+already held a state set at VALID, and it moved the falling trip further
+off (gap 0.65 C, one late edge). With OT_PREV high, the falling side was now
+held while sns was still low from the overshoot, where the switch at VALID
+had favoured the low reading before. At the slow corner the two steps
+together gave gaps of 0.95 C and 1.05 C with two late edges.
+
+The cause is the one of the read window. sns still starts near VSS after the
+overshoot and has to climb to the trigger's threshold (0.40 V falling and
+0.53 V rising in a block transient of the cell at tt, 27 C) on about 15 nA
+of net current per degree from the trip. Both steps
+stay in the macro under the hold at the switching point (the design note on
+readings from a wake), which removes that climb.

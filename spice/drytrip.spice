@@ -17,7 +17,7 @@ xcmp VDD VSS en_int enb_int ival dly valid_cmp
 
 * output buffers
 xvst VDD VSS dly en_int VALID schmitt
-xost VDD VSS sns en_int hold VALID OT ot_schmitt
+xost VDD VSS sns en_int enb_int hold VALID OT ot_schmitt
 
 * estimated wire loads
 cw_en en_int VSS 15f

@@ -280,7 +280,7 @@ xotp otp_pin otp_in vdd 0 sg13g2_buf_1
 xbuf vdd 0 en_pin otp_pin ot 0 en enb hys hold en_buf
 xcore vdd 0 en enb hys sns ival vbp vbp core
 vival ival 0 {vdd/2}
-xost vdd 0 sns 0 0 0 ot ot_schmitt
+xost vdd 0 sns 0 vdd 0 0 ot ot_schmitt
 
 * estimated wire loads
 cw_en en 0 15f

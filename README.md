@@ -2,7 +2,7 @@
 
 drytrip is an untrimmed over-temperature detector hard macro for IHP SG13G2, placed at the power amplifier of a 2.4 GHz radio SoC. OT is asserted when the die rises past 110 C and released near 90 C. The macro draws a few microamps while awake and almost nothing in power-down, because the radio firmware duty-cycles it.
 
-A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 devices (16 and 128 unit devices) and a two-stage Miller op-amp. A copy of I flows into R_T2 at the base of a sensing npn13G2 (Qs, four units). I·R_T2 rises with temperature while the VBE of Qs falls, so Qs turns on near 110 C and pulls its collector (sns) low against a PMOS load of I/4. An NMOS switch shorts the low segment of R_T2 while OT is low. It opens once OT is high, which raises the base voltage by about 15% and holds OT down to about 90 C. A start-up branch lifts the op-amp's input and bias until a copy of I passes a small pull-up, and the op-amp has a small bias floor of its own, so the loop comes up in a few microseconds at every corner. A current comparator on a second copy of I, held off until the start-up lets go and followed by an RC delay, gives VALID once I has settled. Schmitt buffers drive OT and VALID. In power-down every internal node is clamped, and the op-amp's bias legs and the hysteresis switch's gate are cut off, so the macro draws tens of nanoamperes at worst. The design note on the wake-up (`doc/wakeup.rst`) describes the start-up and VALID in full.
+A self-biased PTAT generator sets I = VT ln 8 / R_T1 from a 1:8 pair of npn13G2 devices (16 and 128 unit devices) and a two-stage Miller op-amp. A copy of I flows into R_T2 at the base of a sensing npn13G2 (Qs, four units). I·R_T2 rises with temperature while the VBE of Qs falls, so Qs turns on near 110 C and pulls its collector (sns) low against a PMOS load of I/4. An NMOS switch shorts the low segment of R_T2 while OT is low. It opens once OT is high, which raises the base voltage by about 15% and holds OT down to about 90 C. A start-up branch lifts the op-amp's input and bias until a copy of I passes a small pull-up, and the op-amp has a small bias floor of its own, so the loop comes up in a few microseconds at every corner. A current comparator on a second copy of I, held off until the start-up lets go and followed by an RC delay, gives VALID once I has settled. Schmitt buffers drive OT and VALID. Until VALID, sns is held at the switching point of the OT Schmitt trigger, so the start-up overshoot sets no state and a reading from a wake flips within a few tenths of a degree of the swept trips. In power-down every internal node is clamped, and the op-amp's bias legs and the hysteresis switch's gate are cut off, so the macro draws tens of nanoamperes at worst. The design note on the wake-up (`doc/wakeup.rst`) describes the start-up and VALID in full.
 
 The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl script, with the 144 npn units of the pair as a 3×3 common centroid of 4×4 groups and substrate ties between the groups. Every bench simulates the extracted core.
 
@@ -13,11 +13,11 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
                  |   ^  ^            M1 -> A: Q1 (16 units)                      |
                  |   A  B            M2 -> B: R_T1 + Q2 (128 units)              |
                  |  startup -> vbp   Ms -> base of Qs, R_T2H + R_T2L to VSS      |
-                 |                   Ml -> collector of Qs = sns ----------------+--> schmitt (enabled by VALID) --> OT
+                 |                   Ml -> collector of Qs = sns ----------------+--> ot_schmitt (held until VALID) --> OT
                  |  hys -> switch across R_T2L                                   |         |
                  |                   Mv ---------------------------------- ival -+--> valid_cmp -> delay -> schmitt --> VALID
                  +---------------------------------------------------------------+         |
-                    ^ hys = NOT OT after VALID, NOT OT_PREV before it -------------------+
+                    ^ hys = NOT OT after VALID + 0.3 us, NOT OT_PREV before it ----------+
 ```
 
 ## Ports
@@ -27,7 +27,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | Also the substrate tie. |
 | EN | input | High wakes the macro, low powers it down. Driven by a standard cell. |
-| OT_PREV | input | The last latched OT. It sets the hysteresis state while EN is low and until VALID is high. |
+| OT_PREV | input | The last latched OT. It sets the hysteresis state while EN is low and until about 0.3 us after VALID rises. |
 | OT | output | High above the rising trip until the falling trip. Low in power-down and until VALID is high. |
 | VALID | output | High once the PTAT current has settled. Read OT 1 us after VALID rises. |
 
@@ -78,7 +78,7 @@ The project's own rows:
 
 The sampled rows at tt and fast are from that run. Its slow run exceeded the bench's 15 minutes and gave no value, so the slow figures are from `signoff sim signoff/drytrip.toml sampled --corner slow` of commit e27e09a, which took 15 min alone, and the bench now has 30. The range rows of the wake and sample benches (VALID time, quiet until VALID and settling at -40 C and 125 C, 1.08 V and 1.32 V) run outside CI by `make ranges`, and all were met in its run of commit cc6b756 (worst VALID time 13.96 us at slow, 125 C, 1.08 V). The core's own configuration (`signoff/core.toml`) passed in the same CI run: DRC zero, LVS matched, and a phase margin of 57.6 deg to 75.4 deg on the extracted core, which measures 40,129 um2.
 
-The rows that stand in `signoff/pending` are not met: a reading from a wake flips 1 C to 2 C below each swept trip and OT can still change after the read near a trip (review finding N8), and VALID can rise before I has settled when the supply ramps with EN high. The design note on readings from a wake (`doc/readings.rst`) describes both, and the two fixes that were built and kept off the macro.
+The row that stands in `signoff/pending` is not met: VALID can rise before I has settled when the supply ramps with EN high. The design note on readings from a wake (`doc/readings.rst`) describes it, the hold of sns that brought the sampled trips within 1 C of the swept ones (review finding N8), and the two fixes that were built and kept off the macro.
 
 The planted faults are the VALID delay capacitor returned to VSS (caught by `ramp_quiet`), the npn array's ties left out between the groups (caught by `latchup_ties`), the VALID delay resistor placed as rhigh instead of rppd (carried by the model's fit into its VALID time, caught by `model_valid_time`), and a settle wait one clock short in the sequencer (caught by `seq_bench`).
 
@@ -107,7 +107,7 @@ The real-number model `model/drytrip_model.sv` and the sequencer `rtl/drytrip_se
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells (opamp, ptat, sense, valid_cmp, schmitt, en_buf) with their symbols, and the macro's symbol `drytrip.sym` |
+| `xschem/` | Leaf cells (opamp, ptat, sense, valid_cmp, schmitt, ot_schmitt, en_buf) with their symbols, and the macro's symbol `drytrip.sym` |
 | `model/` | The real-number model `drytrip_model` |
 | `rtl/` | The duty-cycle sequencer `drytrip_seq` |
 | `flow/` | The sequencer's OpenROAD flow script and its settings |
