@@ -10,7 +10,7 @@ ven en_src 0 pwl(0 0 10u 0 10.02u {vdd})
 votp otp_src 0 0
 
 .control
-save v(vdd) v(valid) v(half) v(xdut.xcore.b) v(xdut.xcore.q2)
+save v(vdd) v(valid) v(xdut.xcore.b) v(xdut.xcore.q2)
 tran 10n 130u
 let irt1 = v(xdut.xcore.b) - v(xdut.xcore.q2)
 
@@ -22,21 +22,20 @@ let error_pct = abs(irt1 / settled - 1) * 100
 let valid_high = v(valid) gt (v(vdd) / 2)
 let late = (error_pct gt 1) and valid_high
 
-* time VALID stays high with I more than 1% off, and the error at VALID's return
+* time VALID stays high with I more than 1% off, and time VALID is low
+let valid_low = valid_high lt 0.5
 echo dip: 0.9 V at 50 us
 meas tran dip09_error_pct max error_pct from=50u to=90u
-meas tran dip09_late_ns integ late from=50u to=90u
-meas tran dip09_return when v(valid)=v(half) rise=1 from=50u
-meas tran dip09_return_pct max error_pct from=$&dip09_return to=$&dip09_return+1u
+meas tran dip09_late integ late from=50u to=90u
+meas tran dip09_low integ valid_low from=50u to=90u
 echo dip: 0.7 V at 90 us
 meas tran dip07_error_pct max error_pct from=90u to=130u
-meas tran dip07_late_ns integ late from=90u to=130u
-meas tran dip07_return when v(valid)=v(half) rise=1 from=90u
-meas tran dip07_return_pct max error_pct from=$&dip07_return to=$&dip07_return+1u
-let dip09_late_ns = dip09_late_ns * 1e9
-let dip07_late_ns = dip07_late_ns * 1e9
-let dip09_return_us = (dip09_return - 50u) * 1e6
-let dip07_return_us = (dip07_return - 90u) * 1e6
-print dip09_error_pct dip09_late_ns dip09_return_us dip09_return_pct
-print dip07_error_pct dip07_late_ns dip07_return_us dip07_return_pct
+meas tran dip07_late integ late from=90u to=130u
+meas tran dip07_low integ valid_low from=90u to=130u
+let dip09_late_ns = dip09_late * 1e9
+let dip09_low_us = dip09_low * 1e6
+let dip07_late_ns = dip07_late * 1e9
+let dip07_low_us = dip07_low * 1e6
+print dip09_error_pct dip09_late_ns dip09_low_us
+print dip07_error_pct dip07_late_ns dip07_low_us
 .endc

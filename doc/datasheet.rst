@@ -115,11 +115,12 @@ Timing requirements
      - at least 100 ns
      - The VALID delay is reset while EN is low. A second EN edge 100 ns
        after the first reading ends reads correctly at every corner.
-   * - EN low while VDD ramps
+   * - EN low while VDD ramps or dips
      - until VDD is within 1.08 V to 1.32 V
-     - With EN held high through a 100 us supply ramp, VALID can rise
-       while the loop is still limited by the supply, and the PTAT current is
-       then up to 20.9% from its settled value at the read (fast corner).
+     - Through a 100 us supply ramp with EN high, VALID rises with the PTAT
+       current within 0.55% of its settled value. A supply dip with fast
+       edges can leave VALID high for about 2 us while the current is more
+       than 1% off.
    * - Timeout
      - 20 us after EN
      - VALID comes within this time at every corner. Treat a later VALID

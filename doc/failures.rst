@@ -161,6 +161,11 @@ of commit fee5faf, the error is 1.3% at the slow corner, 1.6% at tt and 20.9%
 at the fast corner. A supply detector with a threshold between the
 loop's lowest working supply and 1.08 V is the remaining fix.
 
+The replica comparator described in the wake-up note met the row: in
+``signoff sim signoff/drytrip.toml ramp`` at commit 4540b83 the error is
+0.37% at tt, 0.54% at the slow corner and 0.38% at the fast corner, with
+``ramp_quiet`` at 46.7% to 48.8%.
+
 Extracted core stopped at its operating point
 ---------------------------------------------
 
@@ -452,6 +457,46 @@ so at three sigma it passes 1.08 V and VALID would never rise at the low end
 of the supply. Narrower spreads (two and 32 units, four and 32 units) missed a
 dip at -40 C or released 8 us to 17 us late. ``ramp_settling`` stays in the
 pending list.
+
+Threshold of a VBE plus a resistive margin
+------------------------------------------
+
+The next fix tried for ``ramp_settling`` made ival count as high only above a
+VBE-like level: an npn13G2 unit with a divider of rppd from ival to its base
+(1 mm over 3 mm), its collector pulled up by 30 nA, in place of the inverter
+that reads ival. The level follows the npn, so it falls about 2.3 mV/C. The
+detector alone, swept in a DC run outside the project at commit 50e8420, turns
+at 0.916 V at -40 C, 0.764 V at 27 C and 0.530 V at 125 C (tt), and at 0.924 V
+and 0.544 V (ss) and 0.908 V and 0.520 V (ff) at -40 C and 125 C. The loop
+does not follow a VBE. In the ramp of the macro as it was, run outside the
+project at the same commit with the temperatures and processes crossed, I
+comes within 1% of its settled value at a supply of 0.84 V to 0.88 V at -40 C
+and 0.82 V to 0.90 V at 125 C, and within 0.5% at 0.90 V to 0.94 V at both
+ends. At 125 C the loop is held by the mirror's gate line, which cannot go
+below the op-amp's output sink once the mirror PMOS needs 0.77 V (ss), and
+at -40 C by the op-amp's input pair, whose tail sits at node A less a gate
+voltage. A level that clears 0.94 V at 125 C would lie near 1.33 V at -40 C,
+so no VBE with a small margin serves both ends, and the fix was not built
+into the macro.
+
+Supply dips with EN high
+------------------------
+
+With EN high after VALID, the supply was dropped to 0.9 V and to 0.7 V for
+1 us with 50 ns edges (``signoff sim signoff/drytrip.toml dip``). The mirror's
+gate line does not follow a fast supply edge, so I falls 20% (0.9 V) and 75%
+(0.7 V) at once, and stays more than 1% off for about 2 us. Neither the
+comparator of commit 50e8420 nor the replica comparator that replaced it
+drops VALID in time: the copy of I and every current derived from it fall
+together, so the comparator node keeps its state, and only the offset sink and
+the long M9 can discharge the delay capacitor. In a run outside the project
+at tt, VALID stayed high for 2.08 us (0.9 V) and 2.15 us (0.7 V) of the time
+with I more than 1% off on the old comparator, and 2.14 us for both dips on
+the new one. Holding the gates of the replica's sinks through 1.9 Mohm and a
+0.6 pF capacitor and driving a 3 um M9 from a full-swing inverter did not
+change either figure at tt. A dip that the loop itself rides through at 0.9 V
+needs a detector of the error of I, not of headroom, and none is in the
+macro.
 
 Fine sweeps started inside the range of the hysteresis
 ------------------------------------------------------

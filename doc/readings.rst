@@ -87,12 +87,15 @@ cases failed:
   corner and 140 C no longer converged from the wake's nodesets.
 
 A detector that acts within a few hundred nanoseconds, with a spread of a
-third of this one, is needed.
+third of this one, is needed. The macro instead holds VALID off with replica
+legs of the mirror and of the op-amp's input in ``valid_cmp``, described in
+the wake-up note, which meet ``ramp_settling`` without a separate threshold
+but do not catch fast supply dips either.
 
 Results
 -------
 
-The macro as it is keeps the behaviour described under the problem. The
-rows ``sampled_rise``, ``sampled_fall``, ``late_edges`` and ``ramp_settling``
+The macro keeps the reading behaviour described under the problem. The
+rows ``sampled_rise``, ``sampled_fall`` and ``late_edges``
 stand in the pending list with the figures of its sign-off run, and the
 design failure notes give the runs of both changes.

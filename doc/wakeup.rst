@@ -50,18 +50,43 @@ clamped to VDD.
 VALID
 -----
 
-VALID is the output of a current comparator followed by an RC delay, as
-before, with three changes:
+VALID is the output of a current comparator followed by an RC delay. The
+comparator's input is ``ival``, a copy of I/2 from the mirror, which flows into
+a diode of ten NMOS units (MA). Copies of that current feed two replica legs,
+and the comparator node ``hi`` rises only when both legs carry their full
+current:
+
+* The mirror replica. MB sinks I/4 through RS (1.8 Mohm) from MR, one unit of
+  the mirror's PMOS at the mirror's own current, so ``vr`` sits where vbp
+  does. MP returns MR's current to ``hi`` against MC, which sinks 0.4 of it.
+  When the supply is too low for vbp to stay above the op-amp's output sink,
+  MB runs out of headroom first, its current falls and ``hi`` falls.
+* The cold-end replica. MT copies I/4 into RM (2.1 Mohm) and four npn13G2
+  units (QV), at the current density of Q1, so ``v2`` follows node A. QW (six
+  units) sinks 1.5 times MU's copy while MT is saturated, which holds ``lo``
+  low. When the op-amp's input pair lacks headroom at the cold end, MT leaves
+  saturation first, ``lo`` rises and MS cuts MP off.
+
+M3 sinks a fixed offset of about 0.2 of I/4 from ``hi``, set by a reference
+of rppd from VDD, so ``hi`` also stays low until I passes about 40% of its
+value. The threshold then follows the loop's own devices, and no separate
+supply detector is needed. In the supply ramp with EN high, ``hi`` rises at a
+supply of 0.82 V to 0.94 V over the processes and the ends of the temperature
+range, against the 0.82 V to 0.90 V at which the loop comes within 1%.
+
+Three details of the delay stay as before:
 
 * ``ival`` is held low by MVS while ``start`` is high. The comparator
   therefore cannot trip during a partial start, and the delay starts only
   once the start-up has let go and I exceeds the comparator threshold.
-* A PMOS (M9, gated by ``ival``) pulls the delay node back to VDD as soon as
-  ``ival`` falls, so any loss of the condition restarts the whole delay.
+* A PMOS (M9, gated by ``hi``) pulls the delay node back to VDD as soon as
+  ``hi`` falls, so any loss of the condition restarts the whole delay.
 * The delay capacitor is returned to VDD instead of VSS. The delay node then
-  starts at the supply, so VALID no longer follows VDD from about 0.25 V when
-  the supply ramps with EN already high. VALID can still rise during such a
-  ramp before I has settled (see the known limit below).
+  starts at the supply, so VALID does not follow VDD from about 0.25 V when
+  the supply ramps with EN already high.
+
+In power-down, MQC holds ``vr`` at VDD so that every PMOS copy is off, MH
+clamps ``hi`` low, and MF opens the foot of MB, whose drain RS holds at VDD.
 
 The delay is the rppd and cap_cmim product of about 4.5 us, against 7.3 us
 before, and VALID rises when the delay node falls to the Schmitt trigger's low
@@ -83,10 +108,9 @@ of the wake, are recorded in the range crossing notes.
 Known limit
 -----------
 
-The supply ramp with EN high is not fully solved. With a 100 us ramp the
-loop can run supply-limited at 40% to 60% of I for tens of microseconds while
-the comparator's reference, which falls with the supply, is already met.
-VALID then rises before I has settled, and the project row ``ramp_settling``
-stays open. A supply detector with a threshold between the loop's lowest
-working supply and 1.08 V met the row, but was too slow for supply dips and
-is not in the macro. The design note on readings from a wake describes it.
+A fast supply dip with EN high is not caught. With a 50 ns edge the mirror's
+gate line cannot follow the supply, so I falls 20% for a dip to 0.9 V and 75%
+for one to 0.7 V, and the copies that the comparator compares fall with it.
+VALID then stays high for about 2 us while I is more than 1% off. The bench
+``dip`` measures this, and the datasheet requires EN low while the supply
+moves.
