@@ -156,12 +156,16 @@ cases failed:
   corner and 140 C no longer converged from the wake's nodesets.
 
 A detector that acts within a few hundred nanoseconds, with a spread of a
-third of this one, is needed.
+third of this one, is needed. The macro instead holds VALID off with replica
+legs of the mirror and of the op-amp's input in ``valid_cmp``, described in
+the wake-up note, which meet ``ramp_settling`` without a separate threshold
+but do not catch fast supply dips either.
 
 Results
 -------
 
 The hold at the switching point meets ``sampled_rise``, ``sampled_fall`` and
-``late_edges`` at tt, slow and fast in the runs above. ``ramp_settling``
-stays in the pending list. The design failure notes give the runs of the two
-changes kept off the macro and of the first steps toward the hold.
+``late_edges`` at tt, slow and fast in the runs above, and the replica legs
+in ``valid_cmp`` meet ``ramp_settling``. The design failure notes give the
+runs of the two changes kept off the macro and of the first steps toward the
+hold.
