@@ -119,7 +119,7 @@ Timing requirements
      - until VDD is within 1.08 V to 1.32 V
      - Through a 100 us supply ramp with EN high, VALID rises with the PTAT
        current within 0.55% of its settled value. A supply dip with fast
-       edges can leave VALID high for about 2 us while the current is more
+       edges can leave VALID high for up to 2.3 us while the current is more
        than 1% off.
    * - Timeout
      - 20 us after EN

@@ -483,20 +483,60 @@ Supply dips with EN high
 ------------------------
 
 With EN high after VALID, the supply was dropped to 0.9 V and to 0.7 V for
-1 us with 50 ns edges (``signoff sim signoff/drytrip.toml dip``). The mirror's
-gate line does not follow a fast supply edge, so I falls 20% (0.9 V) and 75%
-(0.7 V) at once, and stays more than 1% off for about 2 us. Neither the
-comparator of commit 50e8420 nor the replica comparator that replaced it
-drops VALID in time: the copy of I and every current derived from it fall
-together, so the comparator node keeps its state, and only the offset sink and
-the long M9 can discharge the delay capacitor. In a run outside the project
-at tt, VALID stayed high for 2.08 us (0.9 V) and 2.15 us (0.7 V) of the time
-with I more than 1% off on the old comparator, and 2.14 us for both dips on
-the new one. Holding the gates of the replica's sinks through 1.9 Mohm and a
-0.6 pF capacitor and driving a 3 um M9 from a full-swing inverter did not
-change either figure at tt. A dip that the loop itself rides through at 0.9 V
-needs a detector of the error of I, not of headroom, and none is in the
-macro.
+1 us with 50 ns edges (bench ``dip``). The mirror's gate line does not follow
+a fast supply edge, so I falls at once and stays more than 1% off for about
+2 us. The bench integrates the time for which VALID is high while I is more
+than 1% off. In ``signoff sim signoff/drytrip.toml dip`` on the replica
+comparator (commit 0dda162):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dip
+     - Largest error of I
+     - VALID high with I off
+     - VALID low
+   * - tt
+     - 0.9 V
+     - 19.6%
+     - 2139 ns
+     - never
+   * - tt
+     - 0.7 V
+     - 75.0%
+     - 2144 ns
+     - never
+   * - slow
+     - 0.9 V
+     - 19.0%
+     - 2329 ns
+     - never
+   * - slow
+     - 0.7 V
+     - 156%
+     - 1784 ns
+     - 5.1 us
+   * - fast
+     - 0.9 V
+     - 17.4%
+     - 995 ns
+     - 5.9 us
+   * - fast
+     - 0.7 V
+     - 36.1%
+     - 1102 ns
+     - 4.8 us
+
+The copy of I and every current derived from it fall together, so the
+comparator node keeps its state, and only the offset sink can discharge it.
+The comparator of commit 50e8420 does no better: in a run of the same deck
+outside the project at tt, VALID stayed high for 2077 ns (0.9 V) and 2148 ns
+(0.7 V) with I more than 1% off. Holding the gates of the replica's sinks
+through 1.9 Mohm and 0.6 pF, and driving a 3 um M9 from a full-swing
+inverter, gave 2139 ns and 2144 ns at tt in a run outside the project. A dip
+that the loop rides through at 0.9 V needs a detector of the error of I, not
+of headroom, and none is in the macro.
 
 Fine sweeps started inside the range of the hysteresis
 ------------------------------------------------------

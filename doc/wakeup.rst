@@ -70,9 +70,13 @@ current:
 M3 sinks a fixed offset of about 0.2 of I/4 from ``hi``, set by a reference
 of rppd from VDD, so ``hi`` also stays low until I passes about 40% of its
 value. The threshold then follows the loop's own devices, and no separate
-supply detector is needed. In the supply ramp with EN high, ``hi`` rises at a
-supply of 0.82 V to 0.94 V over the processes and the ends of the temperature
-range, against the 0.82 V to 0.90 V at which the loop comes within 1%.
+supply detector is needed. In a 100 us supply ramp with EN high, run outside
+the project at commit 0dda162, the inverter after ``hi`` switches at a supply
+of 0.81 V (tt, 27 C), 0.90 V to 0.92 V at 125 C and 0.92 V to 0.93 V at
+-40 C, against the 0.82 V to 0.90 V at which the loop comes within 1%. At tt
+and 27 C it switches just below the loop's 1% point, and the 4.5 us delay
+carries VALID past it. Over four mismatch seeds at tt and -40 C it lay
+between 0.911 V and 0.958 V (sigma about 21 mV), below 1.08 V.
 
 Three details of the delay stay as before:
 
@@ -111,6 +115,6 @@ Known limit
 A fast supply dip with EN high is not caught. With a 50 ns edge the mirror's
 gate line cannot follow the supply, so I falls 20% for a dip to 0.9 V and 75%
 for one to 0.7 V, and the copies that the comparator compares fall with it.
-VALID then stays high for about 2 us while I is more than 1% off. The bench
-``dip`` measures this, and the datasheet requires EN low while the supply
-moves.
+VALID then stays high for 1.0 us to 2.3 us while I is more than 1% off, and
+at tt it does not fall at all. The bench ``dip`` measures this, and the
+datasheet requires EN low while the supply moves.
