@@ -471,8 +471,8 @@ and 0.544 V (ss) and 0.908 V and 0.520 V (ff) at -40 C and 125 C. The loop
 does not follow a VBE. In the ramp of the macro as it was, run outside the
 project at the same commit with the temperatures and processes crossed, I
 comes within 1% of its settled value at a supply of 0.84 V to 0.88 V at -40 C
-and 0.82 V to 0.90 V at 125 C, and within 0.5% at 0.90 V to 0.94 V at both
-ends. At 125 C the loop is held by the mirror's gate line, which cannot go
+and 0.82 V to 0.90 V at 125 C, and within 0.5% at 0.90 V to 0.91 V at
+-40 C and 0.84 V to 0.94 V at 125 C. At 125 C the loop is held by the mirror's gate line, which cannot go
 below the op-amp's output sink once the mirror PMOS needs 0.77 V (ss), and
 at -40 C by the op-amp's input pair, whose tail sits at node A less a gate
 voltage. A level that clears 0.94 V at 125 C would lie near 1.33 V at -40 C,
