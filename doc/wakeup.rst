@@ -89,6 +89,13 @@ Three details of the delay stay as before:
   starts at the supply, so VALID does not follow VDD from about 0.25 V when
   the supply ramps with EN already high.
 
+The replica comparator trips later in a wake than the comparator it
+replaced, because ``hi`` needs I near 60% of its value at tt rather than
+40%. In ``signoff sim signoff/drytrip.toml wake`` VALID comes at 14.1 us (tt)
+and 17.6 us (slow), against 9.3 us and 10.5 us for the old comparator, and at
+ss, 1.08 V and 125 C (``signoff sim bench/ranges/ranges.toml wake --corner
+slow --at temp=125 --at vdd=1.08``) at 18.5 us, against the 20 us limit.
+
 In power-down, MQC holds ``vr`` at VDD so that every PMOS copy is off, MH
 clamps ``hi`` low, and MF opens the foot of MB, whose drain RS holds at VDD.
 
