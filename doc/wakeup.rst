@@ -90,7 +90,8 @@ Three details of the delay stay as before:
   the supply ramps with EN already high.
 
 The replica comparator trips later in a wake than the comparator it
-replaced, because ``hi`` needs I near 60% of its value at tt rather than
+replaced. By the device ratios (an estimate, not a run), ``hi`` needs I
+near 60% of its value at tt rather than
 40%. In ``signoff sim signoff/drytrip.toml wake`` VALID comes at 14.1 us (tt)
 and 17.6 us (slow), against 9.3 us and 10.5 us for the old comparator, and at
 ss, 1.08 V and 125 C (``signoff sim bench/ranges/ranges.toml wake --corner
