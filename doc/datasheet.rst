@@ -47,7 +47,7 @@ Pins
    * - OT_PREV
      - input
      - The last reading. It sets the hysteresis state from the EN edge
-       until about 0.3 us after VALID.
+       until about 0.2 us after VALID.
    * - OT
      - output
      - High above the rising trip until the falling trip. Low in power-down
@@ -69,7 +69,7 @@ A reading runs as follows:
    supply.
 #. VALID rises 6.9 us to 14.0 us after EN (``make ranges`` at commit
    cc6b756). OT settles within a few hundred nanoseconds and then follows
-   the temperature. The hysteresis state follows OT_PREV until about 0.3 us
+   the temperature. The hysteresis state follows OT_PREV until about 0.2 us
    after VALID.
 #. Read OT at least 1 us after VALID rises. By then the PTAT current is
    within 1% of its settled value.
@@ -102,7 +102,7 @@ Timing requirements
    * - OT_PREV held
      - from the EN rising edge until the read, 1 us after VALID
      - OT_PREV sets the hysteresis switch until a copy of VALID delayed by
-       about 0.3 us. Before the hold of sns, OT_PREV raised 1.5 us or more
+       about 0.2 us. Before the hold of sns, OT_PREV raised 1.5 us or more
        before VALID read high at tt and 100 C, and raised 1 us or 0.5 us
        before VALID was lost (``make hold`` on commit bfa60b3). That bench
        has not been run since. Hold OT_PREV from the EN edge until EN
@@ -174,19 +174,19 @@ corner.
      - C
      - extracted, sign-off run of 2a10bc5
    * - Rising trip read from a wake, OT_PREV low
-     - 109.3
-     - 109.3
-     - 111.2
+     - 110.7
+     - 110.8
+     - 113.0
      - C
-     - extracted, sign-off run of 2a10bc5 (tt, fast) and signoff sim of
-       e27e09a (slow)
+     - extracted, signoff sim on branch wip/sense (design note on readings
+       from a wake)
    * - Falling trip read from a wake, OT_PREV high
-     - 88.8
-     - 88.8
-     - 90.3
+     - 90.7
+     - 90.7
+     - 92.4
      - C
-     - extracted, sign-off run of 2a10bc5 (tt, fast) and signoff sim of
-       e27e09a (slow)
+     - extracted, signoff sim on branch wip/sense (design note on readings
+       from a wake)
    * - Rising-trip shift over 1.08 V to 1.32 V, tt
      -
      - 0.25

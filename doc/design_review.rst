@@ -291,7 +291,7 @@ part stands in ``signoff/pending``.
        trigger, so it waits at the trigger's switching point and the
        overshoot sets no state. The trigger has short inputs and a gated
        header, and the hysteresis select keeps OT_PREV until a copy of
-       VALID delayed by about 0.3 us (design note on readings from a wake).
+       VALID delayed by about 0.2 us (design note on readings from a wake).
        A hold at a rail with a 4 us read window was built first and kept
        off (design failure notes, "Sense node too slow for a read window").
      - Bench ``sampled`` at every corner, rows ``sampled_rise``,

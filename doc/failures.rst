@@ -503,3 +503,54 @@ overshoot and has to climb to the trigger's threshold (0.40 V falling and
 of net current per degree from the trip. Both steps
 stay in the macro under the hold at the switching point (the design note on
 readings from a wake), which removes that climb.
+
+Power-down leak of the OT trigger's own enable inverter
+-------------------------------------------------------
+
+The first cut of ``ot_schmitt`` made the inverse of its enable with an
+inverter of its own, so that its header could be gated without a new port.
+In power-down that inverter's NMOS (0.15/0.5 um) is off with the whole supply
+across it, and it leaked about 10 nA at ff, 1.32 V, 125 C. In an operating
+point of the powered-down macro there, with each cell on its own supply
+source, the cell drew 21.4 nA against 2.6 nA for the old trigger, and ``signoff sim signoff/drytrip.toml wake --corner fast`` gave
+55.8 nA in power-down, close to the project's aim of 60 nA (27.8 nA in the
+last sign-off run). The cell now takes enb_int as a port and draws 2.7 nA in
+the same operating point. The rest of the rise comes from the hold switch
+(about 2 nA, through the clamp on sns) and the new gates in ``en_buf``.
+
+Sense node swing after VALID kicked the PTAT current
+----------------------------------------------------
+
+With the hold at the switching point and the hysteresis select delayed by
+about 0.34 us, ``signoff sim signoff/drytrip.toml sample --corner slow``
+gave a settling error of 1.06% (limit 1%) in the wake at 74 C with OT_PREV
+high, against 0.62% at worst in the last sign-off run. Before the hold, sns
+of a wake far from the trip reached its rail long before VALID. Now it
+leaves the switching point only at VALID, and as it rises to VDD the load
+mirror device Ml enters triode and draws charge from the mirror gate line.
+In a wake at 74 C on the slow corner without any switch of the hysteresis,
+that swing alone moved the current by -0.86% at 0.5 us after VALID, and the
+switch of hys at the delayed VALID, 0.45 us after VALID there, fell on the
+same dip. With M24 cut from 0.15/24 um to 0.15/8 um (a delay of about
+0.12 us), the switch's kick came before the dip and the same run gave
+0.73%. M24 is now 0.15/12 um (the next section gives the reason), and the
+run gave 0.74%. The swing itself stays, because sns must leave the switching point
+after the hold lets go.
+
+Hot sweep's operating point at the fast corner
+----------------------------------------------
+
+With M24 of the delayed VALID at 0.15/8 um, ``signoff sim
+signoff/drytrip.toml sampled --corner fast`` stopped with "VALID fell
+during the hot sweep". The first point of the sweep (ff, 1.32 V, 140 C)
+solved from the wake's nodesets did not converge by Newton, dynamic gmin
+stepping or true gmin stepping, and source stepping ended on a state with
+VALID and OT low. The next point of the sweep was right again. In a copy
+of the deck, the old macro also needs gmin stepping at that point, but its
+dynamic gmin stepping converges. In an operating point from the same nodesets, source stepping
+ended with VALID high with M24 at 0.15/12 um, 0.15/16 um and 0.15/24 um,
+and also with the hold switch or C1 taken out or with the trigger's long
+input pair put back, while dynamic gmin stepping failed in every one of
+these. M24 is 0.15/12 um in the macro, but the operating point still rests
+on source stepping, and it should be made to converge directly before the
+hot sweep at the fast corner can be trusted.

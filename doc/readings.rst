@@ -48,10 +48,13 @@ switching point, because that point lies below the threshold of the output
 gate.
 
 The hysteresis select keeps NOT OT_PREV until ``vd``, a copy of VALID that
-``en_buf`` delays on its rise by about 0.34 us (tt, 90 C), and follows NOT OT
+``en_buf`` delays on its rise by about 0.2 us, and follows NOT OT
 after it. The sense stage's hysteresis therefore holds the side that OT_PREV
-selects while x settles, and a reading that settles just after VALID is not
-locked on the other side.
+selects while x settles. A wake with OT_PREV high whose x has not settled by
+``vd`` is pulled to the low side when the select switches, and this sets the
+falling gap in the table below. A longer delay narrows that band, but it
+puts the kick of the switch on top of the one from the swing of sns (design
+failure notes, "Sense node swing after VALID kicked the PTAT current").
 
 The input devices of the trigger are short (0.3/0.3 um PMOS, 0.15/0.5 um
 NMOS) in place of the long 0.9/8 um and 0.3/16 um PMOS pair of the VALID
@@ -60,7 +63,8 @@ a long header (0.15/10 um) gated by the enable and by the long foot MF.
 
 The figures of ``signoff sim signoff/drytrip.toml sampled`` with this design
 (gaps of the sampled trips from the swept ones, and OT edges later than the
-read over the bench's 14 wakes):
+read over the bench's 14 wakes). The tt and slow runs had M24 of the delayed
+VALID at 0.15/8 um, and the fast run the final 0.15/12 um.
 
 .. list-table::
    :header-rows: 1
@@ -73,20 +77,24 @@ read over the bench's 14 wakes):
    * - tt
      - 110.88 C / 90.38 C
      - 0.05 C
-     - 0.05 C
+     - 0.35 C
      - 0
    * - slow
      - 113.12 C / 92.38 C
      - 0.15 C
-     - 0.15 C
+     - 0.05 C
      - 0
    * - fast
-     - FASTROW
+     - 110.88 C / 90.63 C
+     - 0.15 C
+     - 0.05 C
+     - 0
 
 A wake close enough to the trip can still settle after the read, because
 the time that sns needs to move the few millivolts grows without bound as
-the net current goes to zero. The bench's bisection ends 0.1 C from the
-flip, and no wake of the three runs came close enough for that.
+the net current goes to zero. It stays short until very close to the trip.
+In the tt run, a wake 0.025 C above the swept rising trip set OT 0.28 us
+after VALID, and no wake of the three runs settled after the read.
 
 Changes kept off the macro
 --------------------------

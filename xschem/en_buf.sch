@@ -13,7 +13,7 @@ T {sel = en AND NOT vd,\nlow in power-down, so the\nlong gate of M8 sits low} 84
 T {1 um long: holds off\nthe supply in power-down} 930 -180 0 0 0.2 0.2 {}
 T {header and M22 hold hys\nlow in power-down: the switch\nin sense then has no gate\ncurrent and no channel leak} 1340 -400 0 0 0.2 0.2 {}
 T {hys = NOT OT_PREV before vd,\nNOT OT after. Long M8, M9 and\nM10 slow the fall of hys to\ntens of ns: a fast edge couples\nthrough the switch into the\ninterleaved resistor row and\nkicks R_T1.} 1330 270 0 0 0.2 0.2 {}
-T {vd: VALID delayed on its rise only,\nabout 0.3 us at 90 C (tt), so that\nthe hysteresis keeps the side that\nOT_PREV selects while OT settles\nafter the hold lets go. M24 long\nand C1 set the delay.} 2000 -420 0 0 0.2 0.2 {}
+T {vd: VALID delayed on its rise only,\nabout 0.2 us, so that\nthe hysteresis keeps the side that\nOT_PREV selects while OT settles\nafter the hold lets go. M24 long\nand C1 set the delay.} 2000 -420 0 0 0.2 0.2 {}
 T {hold = en AND NOT VALID,\nlow in power-down} 2660 -420 0 0 0.2 0.2 {}
 T {minimum size: its\ngate sits high in\npower-down when\nOT_PREV is high} 1100 40 0 0 0.2 0.2 {}
 N -200 -400 100 -400 {lab=VDD}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2120 -230 0 1 {name=lm230 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 -170 0 1 {name=lm231 sig_type=std_logic lab=va}
 C {lab_pin.sym} 2080 -200 0 0 {name=lm232 sig_type=std_logic lab=VALID}
 C {lab_pin.sym} 2120 -200 0 1 {name=lm233 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M24 l=24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M24 l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=lm240 sig_type=std_logic lab=va}
 C {lab_pin.sym} 2120 30 0 1 {name=lm241 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=lm242 sig_type=std_logic lab=VALID}

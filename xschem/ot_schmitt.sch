@@ -21,8 +21,8 @@ T {hold switch: until VALID, x drives
 sns, so sns waits at the switching
 point and the start-up overshoot
 sets no state. L for low leakage.} 760 400 0 0 0.2 0.2 {}
-T {output x AND gate, 0.3 um for
-leakage, drives about 40 fF} 1000 -440 0 0 0.2 0.2 {}
+T {out = x AND gate. M11 0.3 um
+for leakage, drives about 40 fF} 1000 -440 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -400 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -100 -340 0 0 {name=p_VSS lab=VSS}
 C {ipin.sym} -100 -280 0 0 {name=p_in lab=in}

@@ -17,7 +17,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
                  |  hys -> switch across R_T2L                                   |         |
                  |                   Mv ---------------------------------- ival -+--> valid_cmp -> delay -> schmitt --> VALID
                  +---------------------------------------------------------------+         |
-                    ^ hys = NOT OT after VALID + 0.3 us, NOT OT_PREV before it ----------+
+                    ^ hys = NOT OT after VALID + 0.2 us, NOT OT_PREV before it ----------+
 ```
 
 ## Ports
@@ -27,7 +27,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | Also the substrate tie. |
 | EN | input | High wakes the macro, low powers it down. Driven by a standard cell. |
-| OT_PREV | input | The last latched OT. It sets the hysteresis state while EN is low and until about 0.3 us after VALID rises. |
+| OT_PREV | input | The last latched OT. It sets the hysteresis state while EN is low and until about 0.2 us after VALID rises. |
 | OT | output | High above the rising trip until the falling trip. Low in power-down and until VALID is high. |
 | VALID | output | High once the PTAT current has settled. Read OT 1 us after VALID rises. |
 
@@ -43,11 +43,11 @@ Every figure below is from the `signoff run` that `.ci/run` made in a clean clon
 | hysteresis, rising less falling trip | 15 C to 25 C | 20.5 C to 20.75 C | slow | extracted |
 | supply_shift, rising trip over 1.08 V to 1.32 V | at most 3 C | 0.25 C | tt | extracted |
 | function_tt, function, wrong OT readings | 0 | 0 | every corner | extracted |
-| settling, error of I from VALID to the OT read | at most 1% | 0.62% | fast | extracted |
+| settling, error of I from VALID to the OT read | at most 1% | 0.55% to 0.74% | slow | extracted, `signoff sim` on branch wip/sense |
 | valid_time, EN edge to VALID | at most 20 us | 8.8 us to 10.5 us | slow | extracted |
 | quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.8% | tt | extracted |
 | idd_on, enabled supply current | at most 7 uA | 4.36 uA | tt | extracted |
-| idd_pd, power-down supply current | at most 300 nA | 27.8 nA | fast | extracted |
+| idd_pd, power-down supply current | at most 300 nA | 40.0 nA | fast | extracted, `signoff sim` on branch wip/sense |
 | loop_stability, phase margin | at least 45 deg | 57.6 deg | fast | extracted |
 | startup, V(R_T1) against VT ln 8 | 90% to 110% | 101.2% to 104.7% | fast | extracted |
 | model_trip, model's rising trip against the transistors' | at most 2 C | 0.07 C to 0.89 C | fast | model |
@@ -62,10 +62,10 @@ The project's own rows:
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| idd_pd_low, power-down supply current | at most 60 nA | 0.16 nA to 27.8 nA | fast | extracted |
-| sampled_rise, rising trip read from a wake against the swept one | at most 1 C | 1.35 C to 1.95 C, not met | slow | extracted |
-| sampled_fall, falling trip read from a wake against the swept one | at most 1 C | 1.05 C to 2.05 C, not met | slow | extracted |
-| late_edges, OT edges after VALID + 1 us in the sampled bench's wakes | 0 | 2 to 3, not met | tt | extracted |
+| idd_pd_low, power-down supply current | at most 60 nA | 0.17 nA to 40.0 nA | fast | extracted, `signoff sim` on branch wip/sense |
+| sampled_rise, rising trip read from a wake against the swept one | at most 1 C | 0.05 C to 0.15 C | slow | extracted, `signoff sim` on branch wip/sense |
+| sampled_fall, falling trip read from a wake against the swept one | at most 1 C | 0.05 C to 0.35 C | tt | extracted, `signoff sim` on branch wip/sense |
+| late_edges, OT edges after VALID + 1 us in the sampled bench's wakes | 0 | 0 | every corner | extracted, `signoff sim` on branch wip/sense |
 | ramp_quiet, highest OT or VALID before VALID in a 100 us supply ramp with EN high | at most 50% of VDD | 49.999% | fast | extracted |
 | ramp_settling, error of I from VALID to the read in that ramp | at most 1% | 1.19% to 21.2%, not met | fast | extracted |
 | ripple and ripple_mismatch, peak-to-peak of V(R_T1) over the end of each trip-bench wake | at most 0.5% | below 0.0001% | every corner and sample | extracted |
@@ -76,7 +76,7 @@ The project's own rows:
 | system_unknown, sequencer outputs at an unknown level at a falling clock edge | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
 | system_read_time, last rise of VALID to the fall of EN that ends the reading | at least 1 us | 3.02 us to 3.83 us | slow, 98 C | extracted, with the sequencer as transistors |
 
-The sampled rows at tt and fast are from that run. Its slow run exceeded the bench's 15 minutes and gave no value, so the slow figures are from `signoff sim signoff/drytrip.toml sampled --corner slow` of commit e27e09a, which took 15 min alone, and the bench now has 30. The range rows of the wake and sample benches (VALID time, quiet until VALID and settling at -40 C and 125 C, 1.08 V and 1.32 V) run outside CI by `make ranges`, and all were met in its run of commit cc6b756 (worst VALID time 13.96 us at slow, 125 C, 1.08 V). The core's own configuration (`signoff/core.toml`) passed in the same CI run: DRC zero, LVS matched, and a phase margin of 57.6 deg to 75.4 deg on the extracted core, which measures 40,129 um2.
+The rows marked `signoff sim` were run again, one bench and corner at a time, after the hold of sns went in, because it changed them. The design note on readings from a wake gives the runs, and the CI sign-off has not been run on this design. The range rows of the wake and sample benches (VALID time, quiet until VALID and settling at -40 C and 125 C, 1.08 V and 1.32 V) run outside CI by `make ranges`, and all were met in its run of commit cc6b756 (worst VALID time 13.96 us at slow, 125 C, 1.08 V). The core's own configuration (`signoff/core.toml`) passed in the same CI run: DRC zero, LVS matched, and a phase margin of 57.6 deg to 75.4 deg on the extracted core, which measures 40,129 um2.
 
 The row that stands in `signoff/pending` is not met: VALID can rise before I has settled when the supply ramps with EN high. The design note on readings from a wake (`doc/readings.rst`) describes it, the hold of sns that brought the sampled trips within 1 C of the swept ones (review finding N8), and the two fixes that were built and kept off the macro.
 
