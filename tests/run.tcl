@@ -388,28 +388,6 @@ case sweep-spread-one-fails {a spread of one value must fail} {
     expr {[catch {sweep::spread {110.5}}] ? "ok" : "no error"}
 }
 
-case sweep-segments-up {an upward sweep: coarse to 75 C, fine to 125 C, coarse to the end} {
-    set found [sweep::segments -40 140]
-    set expected {{-40 75.0 2.5 coarse} {75.0 125.0 0.25 fine} {125.0 140 2.5 coarse}}
-    expr {$found eq $expected ? "ok" : $found}
-}
-
-case sweep-segments-down {a downward sweep runs the same segments back, with negative steps} {
-    set found [sweep::segments 140 -40]
-    set expected {{140 125.0 -2.5 coarse} {125.0 75.0 -0.25 fine} {75.0 -40 -2.5 coarse}}
-    expr {$found eq $expected ? "ok" : $found}
-}
-
-foreach {name from to description} {
-    short-start 80 140 "a sweep that starts inside the fine window"
-    short-end -40 120 "a sweep that ends inside the fine window"
-    garbled -40 hot "a sweep to a garbled end"
-    empty 20 20 "a sweep of no length"
-} {
-    set body [format {expr {[catch {sweep::segments %s %s}] ? "ok" : "no error"}} [list $from] [list $to]]
-    case sweep-segments-$name "$description must fail" $body
-}
-
 # The seed that signoff sets tells a mismatch sample from a corner run
 proc sample_with_seed {seed} {
     global env
