@@ -214,8 +214,8 @@ proc sampled::main {} {
 
     # Find the swept trips from woken states
     sweep::wake wake [list [list cold -40 $vdd] [list hot 140 $vdd]]
-    set swept_rise [sweep::trip cold $vdd -40 140 rise]
-    set swept_fall [sweep::trip hot $vdd 140 -40 fall]
+    set swept_rise [sweep::trip cold $vdd -40 140 0.25 rise]
+    set swept_fall [sweep::trip hot $vdd 140 -40 -0.25 fall]
     puts "swept trips: rising $swept_rise C, falling $swept_fall C"
 
     # Search the sampled trips

@@ -2,13 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] post waveform.tcl]
 
-namespace eval sweep {
-    # Trip sweeps
-    variable fine_low 75.0
-    variable fine_high 125.0
-    variable fine_step 0.25
-    variable coarse_step 2.5
-}
+namespace eval sweep {}
 
 # Turn the node voltages that ngspice's wrnodev wrote into nodesets
 proc sweep::nodesets {ic_file nodeset_file} {
@@ -152,125 +146,26 @@ proc sweep::wake {name points} {
     return [tcl::mathfunc::max {*}$ripples]
 }
 
-# Split a sweep into coarse and fine segments
-# Both trips lie in the fine window at every corner and sample, and outside
-# it the state is unique (OT low below every falling trip, high above every
-# rising trip), so a segment may start its operating point afresh there from
-# the node voltages that the segment before it ended on.
-proc sweep::segments {from to} {
-    variable fine_low
-    variable fine_high
-    variable fine_step
-    variable coarse_step
-    foreach value [list $from $to] {
-        if {![waveform::is_number $value]} {
-            return -code error "sweep end $value is not a number"
-        }
-    }
-    if {$from == $to} {
-        return -code error "a sweep from $from C to itself"
-    }
-    set up [expr {$to > $from}]
-    set low [expr {min($from, $to)}]
-    set high [expr {max($from, $to)}]
-    if {$low >= $fine_low || $high <= $fine_high} {
-        return -code error "a sweep from $from C to $to C does not span the fine window $fine_low C to $fine_high C"
-    }
-    set pieces [list [list $low $fine_low $coarse_step coarse] \
-                    [list $fine_low $fine_high $fine_step fine] \
-                    [list $fine_high $high $coarse_step coarse]]
-    if {$up} {
-        return $pieces
-    }
-    set reversed {}
-    foreach piece [lreverse $pieces] {
-        lassign $piece start stop step kind
-        lappend reversed [list $stop $start [expr {-$step}] $kind]
-    }
-    return $reversed
-}
-
 # Sweep temperature from a woken state and find where OT crosses half supply
-# Each segment runs as its own deck: the first starts from the wake's node
-# voltages, and each later one from the voltages that the one before ended on.
-# OT must stay on one side in the coarse segments, start on the side that it
-# leaves in the fine segment, and cross there.
-proc sweep::trip {label vdd from to edge} {
+proc sweep::trip {label vdd from to step edge} {
     global env
     set folder $env(SIGNOFF_DIR)
-    if {$edge ni {rise fall}} {
-        return -code error "edge must be rise or fall, not $edge"
+    set control "alterparam vdd=$vdd\nreset\nsave v(ot) v(half) v(valid)\n"
+    append control "dc temp $from $to $step\n"
+    append control "meas dc trip_c when v(ot)=v(half) $edge=1\n"
+    append control "meas dc valid_low min v(valid)\n"
+    append control "set wr_singlescale\nset wr_vecnames\nwrdata $label.curve v(ot) v(valid)\n"
+    append control "echo \"trip_c = \$&trip_c\" > $label.txt\n"
+    append control "echo \"valid_low = \$&valid_low\" >> $label.txt\n"
+    file delete [file join $folder $label.txt]
+    run sweep_$label [file join $folder $label.ns] $control
+    set values [waveform::read_settings [file join $folder $label.txt] {trip_c valid_low}]
+
+    # OT is only read while VALID is high
+    if {[dict get $values valid_low] < $vdd / 2.0} {
+        return -code error "VALID fell during the $label sweep"
     }
-    set nodeset_file [file join $folder $label.ns]
-    set rows {}
-    set header ""
-    set trip ""
-    set index 0
-    foreach segment [segments $from $to] {
-        lassign $segment start stop step kind
-        set name ${label}_$index
-        set control "alterparam vdd=$vdd\nreset\nsave v(ot) v(half) v(valid)\n"
-        append control "dc temp $start $stop $step\n"
-        append control "meas dc ot_low min v(ot)\nmeas dc ot_high max v(ot)\n"
-        append control "meas dc valid_low min v(valid)\n"
-        append control "let ot_first = v(ot)\[0\]\nlet ot_last = v(ot)\[length(v(ot))-1\]\n"
-        append control "set wr_singlescale\nset wr_vecnames\nwrdata $name.curve v(ot) v(valid)\n"
-        append control "wrnodev $name.ic\n"
-        set names {ot_low ot_high ot_first ot_last valid_low}
-        set echo ">"
-        foreach value $names {
-            append control "echo \"$value = \$&$value\" $echo $name.txt\n"
-            set echo ">>"
-        }
-        if {$kind eq "fine"} {
-            append control "meas dc trip_c when v(ot)=v(half) $edge=1\n"
-            append control "echo \"trip_c = \$&trip_c\" >> $name.txt\n"
-            lappend names trip_c
-        }
-        file delete [file join $folder $name.txt]
-        run sweep_$name $nodeset_file $control
-        set values [waveform::read_settings [file join $folder $name.txt] $names]
-
-        # OT is only read while VALID is high
-        if {[dict get $values valid_low] < $vdd / 2.0} {
-            return -code error "VALID fell during the $label sweep from $start C to $stop C"
-        }
-
-        # Check the side of OT
-        set half [expr {$vdd / 2.0}]
-        set high_first [expr {[dict get $values ot_first] > $half}]
-        set high_last [expr {[dict get $values ot_last] > $half}]
-        if {$kind eq "coarse"} {
-            if {[dict get $values ot_low] < $half && [dict get $values ot_high] > $half} {
-                return -code error "OT crossed half supply in the coarse $label sweep from $start C to $stop C, outside the fine window"
-            }
-        } else {
-            set expected_first [expr {$edge eq "fall"}]
-            if {$high_first != $expected_first || $high_last == $expected_first} {
-                return -code error "OT does not $edge across the fine $label sweep from $start C to $stop C"
-            }
-            set trip [dict get $values trip_c]
-        }
-
-        # Join the curve
-        set channel [open [file join $folder $name.curve] r]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
-        if {$header eq ""} {
-            set header [lindex $lines 0]
-            set rows [lrange $lines 1 end]
-        } else {
-            set rows [concat $rows [lrange $lines 2 end]]
-        }
-
-        nodesets [file join $folder $name.ic] [file join $folder ${name}_end.ns]
-        set nodeset_file [file join $folder ${name}_end.ns]
-        incr index
-    }
-    set channel [open [file join $folder $label.curve] w]
-    puts $channel [join [concat [list $header] $rows] \n]
-    close $channel
-    return $trip
+    return [dict get $values trip_c]
 }
 
 # Give the distance between the highest and the lowest value
@@ -334,12 +229,12 @@ proc sweep::main {bench} {
                 lappend points [list hot 140 $vdd]
             }
             set ripple [wake wake $points]
-            set rise [trip cold $vdd -40 140 rise]
+            set rise [trip cold $vdd -40 140 0.25 rise]
             puts "rise_c = $rise"
             if {$sample} {
                 puts "mismatch sample $::env(SIGNOFF_SEED): no falling sweep"
             } else {
-                set fall [trip hot $vdd 140 -40 fall]
+                set fall [trip hot $vdd 140 -40 -0.25 fall]
                 puts "fall_c = $fall"
                 puts "hysteresis_c = [expr {$rise - $fall}]"
             }
@@ -355,7 +250,7 @@ proc sweep::main {bench} {
             set trips {}
             foreach point $points {
                 lassign $point label temp supply
-                set rise [trip $label $supply 20 140 rise]
+                set rise [trip $label $supply 20 140 0.25 rise]
                 puts "rise_$label = $rise"
                 lappend trips $rise
             }

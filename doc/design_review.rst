@@ -313,8 +313,8 @@ part stands in ``signoff/pending``.
        nodesets in a state with VALID and OT near 0 V and found no
        crossing, so its rows were not measured.
      - Serious
-     - The sweeps change step only at 75 C and 125 C, where OT has a single
-       state (design failure notes, "Fine sweeps started inside the range of
+     - The sweeps run over the whole range in 0.25 C steps from a wake
+       again (design failure notes, "Fine sweeps started inside the range of
        the hysteresis").
      - Trip, line, model and sampled benches at every corner.
    * - D3

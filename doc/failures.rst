@@ -560,10 +560,9 @@ to converge directly and fell back to gmin stepping, which landed on the OT
 high state even from the exact OT low solution (at 100 C and 110 C at tt).
 Starting the fine sweep 27 C before the coarse crossing avoided that at tt,
 where the whole trip run took 119 s against 148 s, but at the slow corner the
-fine falling sweep's operating point at 120 C failed as well. The sweeps now
-change step only at 75 C and 125 C, outside every hysteresis, where OT has a
-single state and an operating point from nodesets cannot land on the wrong
-branch.
+fine falling sweep's operating point at 120 C failed as well. The trip, line,
+model and sampled benches sweep the whole range in 0.25 C steps from a wake
+again. A mismatch sample still skips the hot wake, which its rows do not use.
 
 Hold bench kept its first OT_PREV edge
 --------------------------------------

@@ -15,22 +15,12 @@ starts from a wake: a transient from power-down at the first temperature of the
 sweep, whose end state is handed to the sweep as nodesets. A run fails when
 VALID is low at the end of a wake or anywhere in a sweep.
 
-Each sweep covers the whole range, -40 C to 140 C up and 140 C to -40 C down,
-in three segments. From 75 C to 125 C it runs in 0.25 C steps, so every trip
-is known to about 0.13 C. Below 75 C and above 125 C it runs in 2.5 C steps.
-Every trip at every corner and sample lies between 75 C and 125 C, and
-outside that window OT has only one state (low below every falling trip,
-high above every rising trip). Each segment is a deck of its own, started
-from nodesets of the node voltages that the segment before it ended on, so
-a segment never has to choose a branch of the hysteresis. A run fails when OT
-crosses half the supply inside a coarse segment, or when it does not start
-the fine segment on the side that it leaves and end on the other. The
-segments cut the time of a sweep by about a third: the rising sweep of
-``signoff sim signoff/drytrip.toml trip --corner slow`` took 38.3 s in its
-three decks, and one deck over the whole range in 0.25 C steps from the same
-wake took 58.6 s, run one after the other on the same machine. A sweep started inside the
-hysteresis was tried earlier and failed (Design failures, section "Fine sweeps
-started inside the range of the hysteresis").
+Each sweep runs in 0.25 C steps over the whole range, -40 C to 140 C up and
+140 C to -40 C down, so every trip is known to about 0.13 C. A coarse sweep
+followed by a fine one near the crossing was tried to save time, and failed
+at the slow corner, because a new sweep inside the hysteresis cannot be
+started on a chosen state from nodesets (Design failures, section "Fine
+sweeps started inside the range of the hysteresis").
 
 In a mismatch sample (signoff sets ``SIGNOFF_SEED``) the trip bench wakes at
 -40 C only and sweeps up, since its sample rows judge only the rising trip and

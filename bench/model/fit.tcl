@@ -19,7 +19,7 @@ namespace eval model {
     variable kelvin 273.15
 
     # Transistor sweep, from a wake at its first temperature
-    variable transistor_sweep {from -40.0 to 140.0}
+    variable transistor_sweep {from -40.0 to 140.0 step 0.25}
 
     # Macro wake: EN edge, awake and power-down windows
     variable wake_windows {t_en 20e-6 on_from 100e-6 on_to 110e-6 pd_from 130e-6 pd_to 150e-6}

@@ -30,7 +30,8 @@ proc main {} {
     # Sweep the transistors
     set wake_c [dict get $model::transistor_sweep from]
     sweep::wake trip_wake [list [list warm $wake_c $vdd]]
-    set transistor_rise [sweep::trip warm $vdd $wake_c [dict get $model::transistor_sweep to] rise]
+    set transistor_rise [sweep::trip warm $vdd $wake_c [dict get $model::transistor_sweep to] \
+                             [dict get $model::transistor_sweep step] rise]
 
     set model_rise [dict get $ramp rise_c]
     puts "model_rise_c = $model_rise"
