@@ -564,6 +564,23 @@ fine falling sweep's operating point at 120 C failed as well. The trip, line,
 model and sampled benches sweep the whole range in 0.25 C steps from a wake
 again. A mismatch sample still skips the hot wake, which its rows do not use.
 
+A second try changed step only outside every hysteresis: 2.5 C steps below
+75 C and above 125 C, 0.25 C steps between, each segment a deck of its own
+started from nodesets of the voltages that the segment before it ended on.
+At 75 C and 125 C OT has one state, so no branch could be chosen wrongly.
+The rising sweep of ``signoff sim signoff/drytrip.toml trip --corner slow``
+then took 38.3 s against 58.6 s for one deck over the whole range from the
+same wake (the decks run one after the other), with the same trips at the
+slow corner and in its 30 mismatch samples. With the hold of sns in the
+macro, though, ``signoff sim signoff/drytrip.toml trip --corner fast
+--samples 0`` on the tree of 35f6afe stopped: the operating point at 75 C
+from the exact nodesets failed Newton and both kinds of gmin stepping, and
+source stepping landed on the state with the loop off (V(b) at 0.097 V
+against 0.492 V in the nodesets). ngspice's itl1 of 1000, noopiter, gmin
+1e-15, rshunt 1e13 and the sparse pivot thresholds each landed on the same
+state. The segments were taken out again, and every sweep runs from its
+wake in one deck.
+
 Hold bench kept its first OT_PREV edge
 --------------------------------------
 
