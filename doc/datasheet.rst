@@ -102,11 +102,10 @@ Timing requirements
    * - OT_PREV held
      - from the EN rising edge until the read, 1 us after VALID
      - OT_PREV sets the hysteresis switch until a copy of VALID delayed by
-       about 0.2 us. Before the hold of sns, OT_PREV raised 1.5 us or more
-       before VALID read high at tt and 100 C, and raised 1 us or 0.5 us
-       before VALID was lost (``make hold`` on commit bfa60b3). That bench
-       has not been run since. Hold OT_PREV from the EN edge until EN
-       falls, as the sequencer does.
+       about 0.2 us. At tt and 100 C, OT_PREV raised 4 us down to 0.5 us
+       before VALID was kept and read high in every case (``make hold`` on
+       commit 35f6afe). Hold OT_PREV from the EN edge until EN falls, as the
+       sequencer does.
    * - OT read after VALID
      - at least 1 us
      - The PTAT current settles to 1% by then at every corner.
@@ -114,12 +113,15 @@ Timing requirements
      - at least 100 ns
      - The VALID delay is reset while EN is low. A second EN edge 100 ns
        after the first reading ends reads correctly at every corner.
-   * - EN low while VDD ramps or dips
-     - until VDD is within 1.08 V to 1.32 V
-     - Through a 100 us supply ramp with EN high, VALID rises with the PTAT
-       current within 0.55% of its settled value. A supply dip with fast
-       edges can leave VALID high for up to 2.3 us while the current is more
-       than 1% off.
+   * - VDD while EN is high
+     - within 1.08 V to 1.32 V from VALID until the read
+     - EN may be high while the supply ramps up: VALID then rises with the
+       PTAT current within 1% of its settled value (row ``ramp_settling``).
+       A dip of the supply after VALID is not caught: a dip to 0.9 V for
+       1 us with fast edges can leave VALID high for up to 2.3 us while the
+       current is more than 1% off (``signoff sim signoff/drytrip.toml dip``
+       at each corner on commit 4540b83). Discard a reading taken across a
+       supply dip.
    * - Timeout
      - 20 us after EN
      - VALID comes within this time at every corner. Treat a later VALID

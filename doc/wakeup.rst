@@ -125,4 +125,4 @@ gate line cannot follow the supply, so I falls 20% for a dip to 0.9 V and 75%
 for one to 0.7 V, and the copies that the comparator compares fall with it.
 VALID then stays high for 1.0 us to 2.3 us while I is more than 1% off, and
 at tt it does not fall at all. The bench ``dip`` measures this, and the
-datasheet requires EN low while the supply moves.
+datasheet asks for a reading taken across a supply dip to be discarded.
