@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 BENCH ?= trip
 CORNER ?= tt
 
-.PHONY: all netlist layout extracted picture sim main signoff test crossings ranges hold flow seq plots clean
+.PHONY: all netlist layout extracted picture sim main signoff test crossings ranges hold dip flow seq plots clean
 
 all: netlist
 
@@ -67,6 +67,11 @@ ranges: netlist extracted
 hold: netlist extracted
 	signoff sim bench/ranges/ranges.toml hold --corner tt --at temp=100 --out build/hold
 	cat build/hold/spec/hold/*/hold.txt
+
+# Supply dips with EN high after VALID at every corner, outside CI; the
+# results go into the wake-up note
+dip: netlist extracted
+	signoff sim bench/ranges/ranges.toml dip --out build/dip
 
 # The sequencer's Icarus bench and its OpenROAD flow, outside sign-off
 seq:
