@@ -119,9 +119,8 @@ Timing requirements
        PTAT current within 1% of its settled value (row ``ramp_settling``).
        A dip of the supply after VALID is not caught: a dip to 0.9 V for
        1 us with fast edges can leave VALID high for up to 2.3 us while the
-       current is more than 1% off (``signoff sim signoff/drytrip.toml dip``
-       at each corner on commit 4540b83). Discard a reading taken across a
-       supply dip.
+       current is more than 1% off (``make dip`` on commit 5baa01e, at
+       each corner). Discard a reading taken across a supply dip.
    * - Timeout
      - 20 us after EN
      - VALID comes within this time at every corner. Treat a later VALID
