@@ -107,8 +107,10 @@ proc sampled::bracket {swept edge} {
 }
 
 # Write the control loop of one search
-proc sampled::control {name bracket} {
-    variable steps
+proc sampled::control {name bracket {steps ""}} {
+    if {$steps eq ""} {
+        set steps $sampled::steps
+    }
     variable first_stop
     variable stop_after
     variable read_delay
@@ -149,9 +151,11 @@ proc sampled::control {name bracket} {
 }
 
 # Wake the macro from power-down at each step of a bisection
-proc sampled::search {name vdd ot_prev bracket} {
+proc sampled::search {name vdd ot_prev bracket {steps ""}} {
     global env
-    variable steps
+    if {$steps eq ""} {
+        set steps $sampled::steps
+    }
     variable enable_at
     variable read_delay
     variable hold
@@ -168,7 +172,7 @@ proc sampled::search {name vdd ot_prev bracket} {
     }
     puts $channel ""
     puts $channel ".control"
-    puts $channel [control $name $bracket]
+    puts $channel [control $name $bracket $steps]
     puts $channel ".endc"
     puts $channel ".end"
     close $channel

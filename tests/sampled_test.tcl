@@ -136,6 +136,15 @@ test flip-known "seven steps over 12.8 C find 107.33 C within 0.05 C" -body {
     format %.2f [sampled::flip {100 112.8} [search {100 112.8} 107.33 7]]
 } -result 107.35
 
+test flip-model "five steps over 3.2 C, as the model bench searches, find 110.93 C within 0.05 C" -body {
+    set found [sampled::flip {109.275 112.475} [search {109.275 112.475} 110.93 5]]
+    expr {abs($found - 110.93) <= 0.05 ? "ok" : $found}
+} -result ok
+
+test flip-model-outside "a flip 1.7 C above a swept trip of 110.875 C fails the model bench's search" -body {
+    sampled::flip {109.275 112.475} [search {109.275 112.475} 112.575 5]
+} -returnCodes error -match glob -result "every wake read low*"
+
 test flip-swapped "readings of the opposite sense fail" -body {
     set wakes [lmap wake [search {100 112.8} 107.33 7] {list [lindex $wake 0] [expr {1 - [lindex $wake 1]}]}]
     sampled::flip {100 112.8} $wakes

@@ -1,6 +1,7 @@
 # drytrip model bench
 
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sampled.tcl]
 
 proc main {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
@@ -33,12 +34,25 @@ proc main {} {
     set transistor_rise [sweep::trip warm $vdd $wake_c [dict get $model::transistor_sweep to] \
                              [dict get $model::transistor_sweep step] rise]
 
+    # Read the transistors' rising trip from wakes
+    # Five steps over 3.2 C around the swept trip leave a bracket of 0.1 C,
+    # and a sampled trip further away than 1.6 C fails the search.
+    set swept $transistor_rise
+    set bracket [list [expr {$swept - 1.6}] [expr {$swept + 1.6}]]
+    set sampled [sampled::search sampled_rise $vdd 0 $bracket 5]
+    set sampled_rise [dict get $sampled trip]
+
     set model_rise [dict get $ramp rise_c]
     puts "model_rise_c = $model_rise"
     puts "model_fall_c = [dict get $ramp fall_c]"
     puts "model_valid_us = [dict get $ramp valid_us]"
     puts "transistor_rise_c = $transistor_rise"
-    puts "error_c = [model::trip_error $model_rise $transistor_rise]"
+    puts "transistor_sampled_rise_c = $sampled_rise"
+    set swept_error [model::trip_error $model_rise $transistor_rise]
+    set sampled_error [model::trip_error $model_rise $sampled_rise]
+    puts "swept_error_c = $swept_error"
+    puts "sampled_error_c = $sampled_error"
+    puts "error_c = [expr {max($swept_error, $sampled_error)}]"
 }
 
 if {[catch main message]} {
