@@ -276,8 +276,10 @@ part stands in ``signoff/pending``.
      - OT_PREV raised 1 us or 0.5 us before VALID was lost, while the
        datasheet gave a hold of about 1 us.
      - Minor
-     - The datasheet states the hold as measured: a change 1.5 us before
-       VALID is kept, one 1 us before it is lost.
+     - The datasheet states the hold as measured. With the hold of sns and
+       the delayed hysteresis select (N8), a change from 4 us down to
+       0.5 us before VALID is kept (``make hold`` on commit 35f6afe). The
+       datasheet asks for OT_PREV to be held from the EN edge until the read.
      - ``make hold`` (bench ``hold`` of the range configuration), at tt and
        100 C; the datasheet names its run.
    * - N8
@@ -306,8 +308,10 @@ part stands in ``signoff/pending``.
      - The detector was kept off the macro (design failure notes, "Supply
        detector and the sweeps' operating points"). A detector for dips must
        act within a few hundred nanoseconds or gate VALID directly.
-     - Ramp bench, row ``ramp_settling``, unmet and in ``signoff/pending``.
-       The dip decks of the review are not part of the project.
+     - Ramp bench, row ``ramp_settling``, met since the replica legs went
+       into ``valid_cmp`` (design note on the wake-up). Supply dips are still
+       not caught: ``make dip`` at every corner, recorded in the datasheet,
+       which asks for a reading across a dip to be discarded.
    * - D2
      - The sampled bench's fine falling sweep started at 120 C from
        nodesets in a state with VALID and OT near 0 V and found no

@@ -92,12 +92,13 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Tcl with 
 | `make test` | The project's own tests of its measurements, sweeps, model fit, sequencer reports, system judge, sampled-trip search and layout rule script |
 | `make layout extracted picture` | Draws the core, extracts it with `selft=0` on every npn unit, and draws `doc/core_layout.png` |
 | `make sim BENCH=wake CORNER=fast` | One bench at one corner |
-| `make signoff` | The macro's whole sign-off |
+| `make signoff` | The macro's whole sign-off (`make signoff CONFIG=signoff/system.toml` for the system run) |
 | `make seq`, `make flow` | The sequencer's Icarus bench and reset test, and its OpenROAD flow (about a minute each) |
 | `make plots` | The datasheet's plots from runs of the trip, loop and wake benches (about 25 minutes on 8 cores) |
 | `make crossings` | The block benches at the range crossings that the corners skip (about 20 minutes on 8 cores), recorded in `doc/crossings.rst` |
 | `make ranges` | The wake and sample benches at both ends of the temperature and supply ranges, recorded in `doc/crossings.rst` |
 | `make hold` | OT_PREV raised shortly before VALID, recorded in the datasheet |
+| `make dip` | Supply dips with EN high after VALID at every corner, recorded in the datasheet |
 
 `.ci/run` builds everything, runs `signoff run` on each configuration in `signoff/` (the macro's in the background, the core's and the project's tests beside it), and prints the pending list.
 
