@@ -113,14 +113,20 @@ Timing requirements
      - at least 100 ns
      - The VALID delay is reset while EN is low. A second EN edge 100 ns
        after the first reading ends reads correctly at every corner.
-   * - VDD while EN is high
-     - within 1.08 V to 1.32 V from VALID until the read
-     - EN may be high while the supply ramps up: VALID then rises with the
-       PTAT current within 1% of its settled value (row ``ramp_settling``).
-       A dip of the supply after VALID is not caught: a dip to 0.9 V for
-       1 us with fast edges can leave VALID high for up to 2.3 us while the
-       current is more than 1% off (``make dip`` on commit 5baa01e, at
-       each corner). Discard a reading taken across a supply dip.
+   * - EN low while VDD ramps
+     - until VDD is within 1.08 V to 1.32 V
+     - Through a 100 us supply ramp with EN high, VALID rises with the PTAT
+       current within 1% of its settled value (row ``ramp_settling``), but
+       in a 1 ms ramp at the slow corner VALID pulsed high at 0.74 V for
+       6.7 us with the current 66% low (review finding E2).
+   * - VDD steady while EN is high
+     - no step or dip from EN until the read
+     - A dip or step of the supply after VALID is not caught. A dip to
+       0.9 V for 1 us with fast edges can leave VALID high for up to 2.3 us
+       while the current is more than 1% off (``make dip`` on commit
+       5baa01e, at each corner), and a step near a trip can latch a wrong OT
+       (review finding E4). Discard a reading taken across a supply dip or
+       step.
    * - Timeout
      - 20 us after EN
      - VALID comes within this time at every corner. Treat a later VALID

@@ -11,7 +11,11 @@ gave N5, N6 and N8 for the macro as it is (N1 to N4 and N7 concern the second
 sense point, which is not built yet). The sense hold, read window and supply
 detector were written up in the design note on readings from a wake, built
 on branches, and one reviewer who had only the specification and that note
-ran cases on the built design (D1 to D4). Each finding below names the
+ran cases on the built design (D1 to D4). The hold of sns at the switching
+point and the replica legs of ``valid_cmp`` then went into the macro, and one
+more reviewer with only the specification, that note and the wake-up note's
+section on VALID ran 22 cases on the built design at commit 5998827 (E1 to
+E8). Each finding below names the
 failing case, its severity, the fix that went into the design, and the test or
 run that covers it. A finding whose part is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -336,6 +340,77 @@ part stands in ``signoff/pending``.
      - Minor
      - The note is corrected.
      - None.
+
+   * - E1
+     - ``signoff sim signoff/drytrip.toml sampled --corner slow`` stopped:
+       the sweep segment that restarted at 125 C from nodesets landed on a
+       state with en_int at 1.5 mV and VALID low, so the sampled rows had no
+       value at the slow corner.
+     - Serious
+     - The coarse and fine segments of the sweeps were taken out again
+       (design failure notes, "Fine sweeps started inside the range of the
+       hysteresis"), and every sweep runs from its wake in one deck.
+     - Trip, line, model and sampled benches at every corner in the CI
+       sign-off.
+   * - E2
+     - In a 1 ms supply ramp with EN high at the slow corner (ss, -40 C,
+       to 1.08 V), VALID rose at 0.742 V for 6.7 us with I 66% to 71% low,
+       before the real VALID at 0.897 V, and I was 1.17% off after that.
+     - Serious
+     - Not fixed. The datasheet keeps its requirement that EN is low while
+       the supply ramps. ``ramp_settling`` holds only the 100 us ramp.
+     - Ramp bench (100 us) at every corner, rows ``ramp_settling`` and
+       ``ramp_quiet``. The 1 ms ramp deck of the review is not part of the
+       project.
+   * - E3
+     - In a 1 ms ramp at tt VALID came at 0.802 V, and the kick of sns
+       when the hold let go took I to 1.58% low before the read (0.53% at
+       the read). Over the review's 1 ms ramps VALID came at 0.80 V to
+       1.01 V, below the 1.08 V floor.
+     - Moderate
+     - Not fixed, and covered by the datasheet's requirement of E2.
+     - None in the project.
+   * - E4
+     - A step of the supply from 1.32 V to 1.08 V and back with 50 ns
+       edges, 0.5 C under the rising trip at the fast corner, left VALID
+       high with I up to 9.9% off for 1.96 us, and OT set on the step back
+       up and stayed high, because the hysteresis then selects the falling
+       trip.
+     - Moderate
+     - Not fixed. The datasheet asks for a reading taken across a supply
+       step or dip to be discarded.
+     - ``make dip`` (dips only).
+   * - E5
+     - Dips with 2 us edges are not caught either (0.95 V: VALID high with
+       I up to 3.2% off for 4.46 us), and with 50 ns edges the 0.7 V dip left
+       OT wrongly low for 715 ns under VALID.
+     - Moderate
+     - As E4.
+     - ``make dip``.
+   * - E6
+     - OT_PREV falling 90 ns before VALID at tt and 100 C still read OT
+       high, 10 C under the rising trip, because the hysteresis select
+       follows OT_PREV until the delayed VALID.
+     - Moderate
+     - The datasheet asks for OT_PREV to be held from the EN edge until the
+       read, as the sequencer does.
+     - ``make hold`` (raised OT_PREV only), and the sequencer bench's check
+       that ot_latched changes only after the read (row ``seq_bench``).
+   * - E7
+     - The note's table of sampled trips was not that of the committed
+       design (a falling gap of 0.35 C at tt against 0.05 C).
+     - Minor
+     - The table gives the figures of the CI sign-off run.
+     - None.
+   * - E8
+     - ``quiet_until_valid`` reads 49.82% of VDD at the fast corner, which
+       is VALID's own last sample before it crosses half the supply, so the
+       figure shows no margin by construction.
+     - Minor
+     - Not changed. The row's figure is defined up to VALID at half the
+       supply. The review's wakes found no early pulse of OT or VALID in any
+       wake from power-down.
+     - Wake bench, row ``quiet_until_valid``.
 
 Raised without a failing case
 -----------------------------

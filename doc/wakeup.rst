@@ -126,3 +126,6 @@ for one to 0.7 V, and the copies that the comparator compares fall with it.
 VALID then stays high for 1.0 us to 2.3 us while I is more than 1% off, and
 at tt it does not fall at all. The bench ``dip`` measures this, and the
 datasheet asks for a reading taken across a supply dip to be discarded.
+A slow ramp is not covered either: in a 1 ms ramp with EN high at the slow
+corner VALID pulsed high at 0.74 V for 6.7 us with I 66% low (review
+finding E2), so the datasheet keeps EN low while the supply ramps.
