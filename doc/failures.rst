@@ -388,6 +388,15 @@ from a clock edge. The same deck with the clock's pieces at 0.5 ns or 1 ns
 instead of 0.25 ns took 10,309 and 10,176 time points. The bench keeps
 reltol 1e-4 and the 0.25 ns pieces.
 
+With the hold of sns and the replica legs in the macro, VALID comes 5 us to
+7 us later (14.1 us at tt and 17.6 us at slow), so each reading runs over
+more clock edges. In the CI run of commit e840392, with the system run's nine
+cases on four cores beside the macro's sign-off, the cases of two readings at
+tt took 1,359 s and 1,381 s of ngspice time, and the slow 98 C case was
+stopped by the bench's time-out of 25 minutes at 46.75 us of its run. The
+run was stopped there. The bench now has 60 minutes a case and CI gives the
+system run five cores.
+
 Planted capacitor fault stopped applying after the redraw
 -----------------------------------------------------------
 
