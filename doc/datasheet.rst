@@ -181,8 +181,8 @@ corner.
      - extracted, signoff sim on branch wip/sense (design note on readings
        from a wake)
    * - Falling trip read from a wake, OT_PREV high
-     - 90.7
-     - 90.7
+     - 90.4
+     - 90.4
      - 92.4
      - C
      - extracted, signoff sim on branch wip/sense (design note on readings

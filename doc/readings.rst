@@ -48,7 +48,8 @@ switching point, because that point lies below the threshold of the output
 gate.
 
 The hysteresis select keeps NOT OT_PREV until ``vd``, a copy of VALID that
-``en_buf`` delays on its rise by about 0.2 us, and follows NOT OT
+``en_buf`` delays on its rise by 0.17 us at tt and 90 C (0.08 us to 0.23 us
+at the ends of the corners), and follows NOT OT
 after it. The sense stage's hysteresis therefore holds the side that OT_PREV
 selects while x settles. A wake with OT_PREV high whose x has not settled by
 ``vd`` is pulled to the low side when the select switches, and this sets the
@@ -63,8 +64,8 @@ a long header (0.15/10 um) gated by the enable and by the long foot MF.
 
 The figures of ``signoff sim signoff/drytrip.toml sampled`` with this design
 (gaps of the sampled trips from the swept ones, and OT edges later than the
-read over the bench's 14 wakes). The tt and slow runs had M24 of the delayed
-VALID at 0.15/8 um, and the fast run the final 0.15/12 um.
+read over the bench's 14 wakes). The slow run had M24 of the delayed VALID
+at 0.15/8 um, and the tt and fast runs the final 0.15/12 um.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ VALID at 0.15/8 um, and the fast run the final 0.15/12 um.
    * - tt
      - 110.88 C / 90.38 C
      - 0.05 C
-     - 0.35 C
+     - 0.05 C
      - 0
    * - slow
      - 113.12 C / 92.38 C

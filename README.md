@@ -64,7 +64,7 @@ The project's own rows:
 |---|---|---|---|---|
 | idd_pd_low, power-down supply current | at most 60 nA | 0.17 nA to 40.0 nA | fast | extracted, `signoff sim` on branch wip/sense |
 | sampled_rise, rising trip read from a wake against the swept one | at most 1 C | 0.05 C to 0.15 C | slow | extracted, `signoff sim` on branch wip/sense |
-| sampled_fall, falling trip read from a wake against the swept one | at most 1 C | 0.05 C to 0.35 C | tt | extracted, `signoff sim` on branch wip/sense |
+| sampled_fall, falling trip read from a wake against the swept one | at most 1 C | 0.05 C | every corner | extracted, `signoff sim` on branch wip/sense |
 | late_edges, OT edges after VALID + 1 us in the sampled bench's wakes | 0 | 0 | every corner | extracted, `signoff sim` on branch wip/sense |
 | ramp_quiet, highest OT or VALID before VALID in a 100 us supply ramp with EN high | at most 50% of VDD | 49.999% | fast | extracted |
 | ramp_settling, error of I from VALID to the read in that ramp | at most 1% | 1.19% to 21.2%, not met | fast | extracted |
