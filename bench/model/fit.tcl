@@ -22,7 +22,9 @@ namespace eval model {
     variable transistor_sweep {from -40.0 to 140.0 step 0.25}
 
     # Macro wake: EN edge, awake and power-down windows
-    variable wake_windows {t_en 20e-6 on_from 100e-6 on_to 110e-6 pd_from 130e-6 pd_to 150e-6}
+    # VALID must rise before the awake window, which starts 180 us after EN so
+    # that a VALID delay several times too long still gives a figure.
+    variable wake_windows {t_en 20e-6 on_from 200e-6 on_to 210e-6 pd_from 230e-6 pd_to 250e-6}
 
     # Qs is four units and carries the load of one mirror unit, a quarter of I
     variable sense_units 4
@@ -261,9 +263,11 @@ proc model::run_deck {name body control} {
 }
 
 # The core alone, awake, with hys set through en_buf by OT_PREV
-# VALID is tied low, so hys is NOT OT_PREV and the OT Schmitt trigger stays
-# off. ival is held at half supply and measures Mv, because the comparator
-# would pull it into triode.
+# VALID is tied low, so hys is NOT OT_PREV. The OT Schmitt trigger loads sns
+# powered by en with its hold open and its output gated low, as in the macro
+# after VALID: unpowered, its inner nodes floated and the operating point at
+# the slow corner gave NaN. ival is held at half supply and measures Mv,
+# because the comparator would pull it into triode.
 proc model::core_circuit {} {
     return {
 .param hys_low=0
@@ -280,7 +284,7 @@ xotp otp_pin otp_in vdd 0 sg13g2_buf_1
 xbuf vdd 0 en_pin otp_pin ot 0 en enb hys hold en_buf
 xcore vdd 0 en enb hys sns ival vbp vbp core
 vival ival 0 {vdd/2}
-xost vdd 0 sns 0 vdd 0 0 ot ot_schmitt
+xost vdd 0 sns en enb 0 0 ot ot_schmitt
 
 * estimated wire loads
 cw_en en 0 15f
