@@ -676,3 +676,16 @@ input pair put back, while dynamic gmin stepping failed in every one of
 these. M24 is 0.15/12 um in the macro, but the operating point still rests
 on source stepping, and it should be made to converge directly before the
 hot sweep at the fast corner can be trusted.
+
+Planted rhigh fault left VALID low at the fast corner
+-----------------------------------------------------
+
+The CI run of commit 2030bea failed its fault check on the VALID delay
+resistor placed as rhigh. With the replica comparator the fault gave a VALID
+time of 43.7 us at tt (``signoff sim signoff/drytrip.toml duty --corner tt``
+on a patched copy), but at the fast corner VALID never rose within the duty
+bench's window, even with the window stretched to 180 us after EN, so that run
+gave no figure and the row counted as not measured rather than failed. The
+fault was replaced by a slip of the same delay that keeps VALID rising: the
+delay capacitor C1 placed as four units instead of two, which doubles the
+delay after the comparator.
