@@ -14,10 +14,10 @@ schematic, by ``make crossings`` (``bench/crossings/run.tcl`` with the
 configuration ``bench/crossings/crossings.toml``) at commit e98b43c. Every
 run exited cleanly and every row that the benches print was met. A failure
 would stand here too, with its figure. The crossings have not been run again
-since the power-down change of commit c4ae8ef (foot switches in the op-amp's
-bias legs and a new Schmitt input stage), so the results below are of the
-macro before it; the range rows at the three corners, at the end of this
-record, were run after it.
+since the power-down change (foot switches in the op-amp's bias legs and a new
+Schmitt input stage, commit 7b7e43e), the hold of sns and the replica legs of
+``valid_cmp``, so the results below are of the macro before them. The range
+rows at the three corners, at the end of this record, were run after them.
 
 Results
 -------
@@ -184,7 +184,7 @@ The wake and sample benches at both ends of the temperature range (-40 C and
 125 C) and of the supply range (1.08 V and 1.32 V) at every corner ran in the
 sign-off until they no longer fitted its time. They now run by ``make
 ranges`` (configuration ``bench/ranges/ranges.toml``), on the extracted core.
-In ``make ranges`` at commit cc6b756 every row was met:
+In ``make ranges`` at commit 5998827 every row was met:
 
 .. list-table::
    :header-rows: 1
@@ -195,20 +195,20 @@ In ``make ranges`` at commit cc6b756 every row was met:
      - Where
    * - ``valid_time_range``, EN edge to VALID
      - at most 20 us
-     - 13.96 us (least 6.93 us)
+     - 18.48 us (least 12.60 us)
      - slow, 125 C, 1.08 V
    * - ``quiet_until_valid_range``, highest OT or VALID before VALID
      - at most 50% of VDD
-     - 49.88%
-     - fast, 125 C, 1.08 V
+     - 49.82%
+     - fast, 125 C, 1.32 V
    * - ``settling_range``, error of I from VALID to the OT read
      - at most 1%
-     - 0.54%
-     - tt, 125 C, 1.32 V
+     - 0.68%
+     - fast, -40 C, 1.08 V
    * - ``settling_supply``, the same over the sample bench's five wakes
      - at most 1%
-     - 0.77%
-     - slow, 1.32 V
+     - 0.75%
+     - slow, 1.08 V
 
 The highest level before VALID is VALID's own last sample below half the
 supply on its rising edge, so it lies just under 50% on every clean wake.

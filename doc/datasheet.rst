@@ -21,8 +21,8 @@ Every figure below is marked with where it comes from:
 * **flow**: the sequencer after the stock OpenROAD flow.
 
 Each figure names its run. Most come from the sign-off run of commit
-2a10bc5, made by ``.ci/run`` in a clean clone (``signoff run
-signoff/drytrip.toml``). Figures at "every corner" cover tt (1.2 V, 27 C), slow
+2030bea, made by ``.ci/run`` in a clean clone (``signoff run
+signoff/drytrip.toml`` and ``signoff run signoff/system.toml``). Figures at "every corner" cover tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, worst-case resistors, capacitors and bipolars) and fast
 (ff, 1.32 V, 125 C, best-case passives and bipolars).
 
@@ -67,8 +67,8 @@ A reading runs as follows:
 #. Drive OT_PREV with the last reading, then raise EN.
 #. The start-up brings the PTAT loop up. OT and VALID stay below half the
    supply.
-#. VALID rises 6.9 us to 14.0 us after EN (``make ranges`` at commit
-   cc6b756). OT settles within a few hundred nanoseconds and then follows
+#. VALID rises 12.6 us to 18.5 us after EN (``make ranges`` at commit
+   5998827). OT settles within a few hundred nanoseconds and then follows
    the temperature. The hysteresis state follows OT_PREV until about 0.2 us
    after VALID.
 #. Read OT at least 1 us after VALID rises. By then the PTAT current is
@@ -151,110 +151,108 @@ corner.
      - Max
      - Unit
      - Source
-   * - Rising trip, every corner
-     - 110.9
-     - 110.9
-     - 113.1
-     - C
-     - extracted, sign-off run of 2a10bc5
-   * - Rising trip, 30 mismatch samples at tt
-     - 104.9
-     - 111.2 (mean)
-     - 115.6
-     - C
-     - extracted, sign-off run of 2a10bc5
-   * - Rising-trip sigma, 30 samples at tt
-     -
-     - 2.81
-     -
-     - C
-     - extracted, sign-off run of 2a10bc5
-   * - Falling trip, every corner
-     - 90.4
-     - 90.4
-     - 92.4
-     - C
-     - extracted, sign-off run of 2a10bc5
-   * - Hysteresis (rising less falling trip)
-     - 20.5
-     - 20.5
-     - 20.75
-     - C
-     - extracted, sign-off run of 2a10bc5
-   * - Rising trip read from a wake, OT_PREV low
+   * - Rising trip read from a wake, OT_PREV low, every corner
      - 110.7
      - 110.8
      - 113.0
      - C
-     - extracted, signoff sim on branch wip/sense (design note on readings
-       from a wake)
-   * - Falling trip read from a wake, OT_PREV high
+     - extracted, sign-off run of 2030bea
+   * - Falling trip read from a wake, OT_PREV high, every corner
+     - 90.4
+     - 90.4
+     - 92.3
+     - C
+     - extracted, sign-off run of 2030bea
+   * - Rising trip swept up from -40 C, every corner
+     - 110.9
+     - 110.9
+     - 113.1
+     - C
+     - extracted, sign-off run of 2030bea
+   * - Falling trip swept down from 140 C, every corner
      - 90.4
      - 90.4
      - 92.4
      - C
-     - extracted, signoff sim on branch wip/sense (design note on readings
-       from a wake)
-   * - Rising-trip shift over 1.08 V to 1.32 V, tt
-     -
-     - 0.25
-     -
+     - extracted, sign-off run of 2030bea
+   * - Rising trip swept, 30 mismatch samples at tt
+     - 107.1
+     - 111.4 (mean)
+     - 117.9
      - C
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
+   * - Rising-trip sigma, 30 samples at tt
+     - 
+     - 2.75
+     - 
+     - C
+     - extracted, sign-off run of 2030bea
+   * - Hysteresis (swept rising less falling trip)
+     - 20.25
+     - 20.5
+     - 20.75
+     - C
+     - extracted, sign-off run of 2030bea
+   * - Rising-trip shift over 1.08 V to 1.32 V, tt
+     - 
+     - 0.25
+     - 
+     - C
+     - extracted, sign-off run of 2030bea
    * - VALID time from EN, every corner
-     - 8.8
-     - 9.3
-     - 10.5
+     - 12.9
+     - 14.4
+     - 17.9
      - us
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - VALID time from EN, -40 C and 125 C at 1.08 V and 1.32 V
-     - 6.9
-     -
-     - 14.0
+     - 12.6
+     - 
+     - 18.5
      - us
-     - extracted, make ranges of cc6b756
+     - extracted, make ranges of 5998827
    * - Error of the PTAT current from VALID to the read 1 us later
-     - 0.54
-     - 0.60
-     - 0.62
+     - 0.55
+     - 0.56
+     - 0.75
      - %
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - Supply current, awake, tt
-     -
-     - 4.36
-     -
+     - 
+     - 5.05
+     - 
      - uA
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - Supply current, power-down, fast, 1.32 V, 125 C
-     -
-     -
-     - 27.8
+     - 
+     - 
+     - 49.0
      - nA
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - Phase margin of the PTAT loop
      - 57.6
      - 66.4
      - 75.4
      - deg
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - V(R_T1) after start-up, share of VT ln 8
      - 101.2
      - 102.4
      - 104.7
      - %
-     - extracted, sign-off run of 2a10bc5
+     - extracted, sign-off run of 2030bea
    * - Core area (bounding box)
-     -
+     - 
      - 40,129
-     -
+     - 
      - um2
-     - layout of 2a10bc5
+     - layout of 2030bea
 
-OT and VALID stay below 49.8% of VDD from the EN edge until VALID at every
-corner (extracted, sign-off run of 2a10bc5), and below 49.9% at both ends of
-the temperature and supply ranges (make ranges of cc6b756). A reading from a
-wake flips at the trips read from a wake, not at the swept ones (see A
-reading).
+OT and VALID stay below 49.9% of VDD from the EN edge until VALID at every
+corner (extracted, sign-off run of 2030bea) and at both ends of the
+temperature and supply ranges (make ranges of 5998827). A reading from a wake
+flips at the trips read from a wake, which lie within 0.15 C of the swept ones
+(see A reading).
 
 Real-number model
 -----------------
@@ -279,40 +277,46 @@ defaults are the fit at tt.
      - Source
    * - Rising trip, model
      - 110.81
-     - 113.05
+     - SLOW_MR
      - 110.24
      - C
-     - model, sign-off run of 2a10bc5
-   * - Rising trip, transistors, same bench
+     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+   * - Rising trip, transistors, swept in the same bench
      - 110.88
-     - 113.12
-     - 111.12
+     - SLOW_TR
+     - 110.88
      - C
-     - extracted, sign-off run of 2a10bc5
-   * - Model against transistors (limit 2 C)
+     - extracted, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+   * - Rising trip, transistors, read from wakes in the same bench
+     - 110.83
+     - SLOW_TS
+     - 110.73
+     - C
+     - extracted, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+   * - Model against the larger of the two (limit 2 C)
      - 0.07
-     - 0.08
-     - 0.89
+     - SLOW_ERR
+     - 0.64
      - C
-     - model, sign-off run of 2a10bc5
+     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
    * - Falling trip, model
      - 89.97
-     - 91.99
+     - SLOW_MF
      - 89.48
      - C
-     - model, sign-off run of 2a10bc5
+     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
    * - VALID time, fitted
-     - 9.32
-     - 10.50
-     - 8.79
+     - 14.36
+     - 17.86
+     - 12.86
      - us
-     - model, sign-off run of 2a10bc5
+     - model, sign-off run of 2030bea
    * - Average supply current at one reading per millisecond
-     - 0.117
-     - 0.084
-     - 0.196
+     - 0.135
+     - 0.096
+     - 0.252
      - uA
-     - model, sign-off run of 2a10bc5
+     - model, sign-off run of 2030bea
 
 The average current is taken with the sequencer at 10 MHz and its longest
 blanking count of 255, which holds EN high for 26.6 us a reading. The
@@ -387,22 +391,22 @@ clocks since the EN edge throughout the blanking.
      - Source
    * - Failed checks of its testbench on the model, 1 MHz and 10 MHz
      - 0
-     - Icarus, sign-off run of 2a10bc5
+     - Icarus, sign-off run of 2030bea
    * - Unknown outputs after reset
      - 0
-     - Icarus, sign-off run of 2a10bc5
+     - Icarus, sign-off run of 2030bea
    * - Routing, antenna and DRC violations
      - 0
-     - flow, sign-off run of 2a10bc5
+     - flow, sign-off run of 2030bea
    * - Setup slack, slow corner, 10 MHz, 5% derate
      - 78.3 ns
-     - flow, sign-off run of 2a10bc5
+     - flow, sign-off run of 2030bea
    * - Hold slack, fast corner, 5% derate
      - 0.12 ns
-     - flow, sign-off run of 2a10bc5
+     - flow, sign-off run of 2030bea
    * - Area
      - 3,251 um2 at 35% utilisation
-     - flow, sign-off run of 2a10bc5
+     - flow, sign-off run of 2030bea
 
 The flow's KLayout DRC leaves out the kit's density rules, which apply to the
 whole chip after its fill.
@@ -414,9 +418,10 @@ The sequencer was synthesised for a 1 MHz clock to sg13g2_stdcell (121
 cells) and simulated as transistors with the macro (extracted core) in
 ngspice, the clock through a standard-cell buffer. Its en and ot_latched
 drive the macro's EN and OT_PREV, and the macro's OT and VALID drive its
-synchronisers. The figures are from the sign-off run of commit 2a10bc5
-(extracted, with the sequencer as transistors); the time is from the last rise of VALID to the fall of EN that ends the
-reading, the lesser of the two where a case has two readings.
+synchronisers. The figures are from the sign-off run of commit 2030bea
+(``signoff run signoff/system.toml``, extracted, with the sequencer as
+transistors). The time is from the last rise of VALID to the fall of EN that
+ends the reading, the lesser of the two where a case has two readings.
 
 .. list-table::
    :header-rows: 1
@@ -428,19 +433,19 @@ reading, the lesser of the two where a case has two readings.
      - fast
    * - Two at 122 C from a reset, the second with ot_latched high
      - high, high
-     - high, high; 3.13 us
-     - high, high; 3.22 us
-     - high, high; 3.39 us
+     - high, high; 3.49 us
+     - high, high; 3.62 us
+     - high, high; 3.48 us
    * - Two at 98 C from a reset
      - low, low
-     - low, low; 3.12 us
-     - low, low; 3.02 us
-     - low, low; 3.80 us
+     - low, low; 3.13 us
+     - low, low; 3.10 us
+     - low, low; 3.54 us
    * - One at 106 C from ot_latched high, set by an initial condition
      - high
-     - high; 3.81 us
-     - high; 3.78 us
-     - high; 3.83 us
+     - high; 3.91 us
+     - high; 3.96 us
+     - high; 3.25 us
 
 No sequencer output stood between 20% and 80% of the supply at a falling
 clock edge, and no flop changed state away from a rising clock edge. The

@@ -412,6 +412,21 @@ part stands in ``signoff/pending``.
        wake from power-down.
      - Wake bench, row ``quiet_until_valid``.
 
+Cases that passed in the review of E1 to E8
+-------------------------------------------
+
+The same review ran these cases on commit 5998827 with no failure: 30 wakes
+at the swept trips and 0.1 C and 0.3 C on either side, with OT_PREV low and
+high at every corner (no OT edge after VALID + 1 us, x settled within
+0.372 us of VALID, the error of I at most 0.554%), the kick of the hold switch
+on sns (1.1 mV to 3.9 mV), the delayed VALID of the hysteresis select
+(0.13 us to 0.25 us after VALID), 10 us supply ramps at every corner (error of
+I at most 0.68%, no early pulse), a 1 ms ramp at the fast corner and 125 C
+(VALID at 1.007 V, error 0.36%), the power-down current at the fast corner
+(49.0 nA), a wake at ss, 1.08 V and 125 C (VALID at 18.48 us), and the supply
+at which VALID is allowed over five mismatch seeds at tt and -40 C (0.916 V to
+0.949 V). In one of those seeds the error of I at VALID was 1.013%.
+
 Raised without a failing case
 -----------------------------
 

@@ -430,7 +430,8 @@ a design: the diode carried the sink's leakage backwards into the clamped
 bias node. Each leg now has its own foot, sized for the leg's ratio. Parking
 the Schmitt inputs low was tried at cell level and drew more (27.3 nA a cell
 against 14.8 nA parked high), so the inputs stay parked high. In
-``signoff sim signoff/drytrip.toml wake --corner fast`` at commit c4ae8ef the
+``signoff sim signoff/drytrip.toml wake --corner fast`` on the change, made
+by the session whose commits did not land and committed again as 7b7e43e, the
 power-down current is 27.8 nA.
 
 Sense node too slow for a read window
@@ -440,7 +441,7 @@ To make a reading from a wake agree with the swept trips (review finding N8),
 sns was held from the EN edge until an internal ready signal at the level
 that OT_PREV selects, and VALID was delayed by a read window of about 4 us
 after it (the design note on readings from a wake). Built and measured on a
-branch (commit 1ae22ff), the sampled trips of ``signoff sim
+branch that was not kept, the sampled trips of ``signoff sim
 signoff/drytrip.toml sampled`` still lay 2.65 C, 2.15 C and 3.15 C above the
 swept rising trips at tt, slow and fast, and 2.15 C, 2.05 C and 2.35 C below
 the falling ones, with 5, 5 and 8 OT edges after VALID + 1 us. The hold works:
@@ -464,7 +465,7 @@ Supply detector and the sweeps' operating points
 
 A supply detector (a bandgap-style comparator of one and eight npn13G2 units
 on a rail switched by EN, holding ival low below about 0.95 V) met
-``ramp_settling`` on a branch (commit 6389332): 0.37%, 0.19% and 0.25% at tt,
+``ramp_settling`` on a branch that was not kept: 0.37%, 0.19% and 0.25% at tt,
 slow and fast in ``signoff sim signoff/drytrip.toml ramp``, and a dip to 0.7 V
 restarted VALID in every corner tried. It was kept off the macro for two
 reasons. First, with it in the macro the temperature sweeps' operating point

@@ -62,31 +62,34 @@ NMOS) in place of the long 0.9/8 um and 0.3/16 um PMOS pair of the VALID
 trigger, so sns carries less capacitance. The crowbar is limited instead by
 a long header (0.15/10 um) gated by the enable and by the long foot MF.
 
-The figures of ``signoff sim signoff/drytrip.toml sampled`` with this design
-(gaps of the sampled trips from the swept ones, and OT edges later than the
-read over the bench's 14 wakes). The slow run had M24 of the delayed VALID
-at 0.15/8 um, and the tt and fast runs the final 0.15/12 um.
+The figures of the ``sampled`` bench in the CI sign-off run of commit
+2030bea (gaps of the sampled trips from the swept ones, and OT edges later
+than the read over the bench's 14 wakes):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Swept rising / falling trip
+     - Sampled rising / falling trip
      - Rising gap
      - Falling gap
      - Late edges
    * - tt
      - 110.88 C / 90.38 C
+     - 110.83 C / 90.43 C
      - 0.05 C
      - 0.05 C
      - 0
    * - slow
-     - 113.12 C / 92.38 C
+     - 113.13 C / 92.38 C
+     - 112.98 C / 92.33 C
      - 0.15 C
      - 0.05 C
      - 0
    * - fast
      - 110.88 C / 90.63 C
+     - 110.73 C / 90.68 C
      - 0.15 C
      - 0.05 C
      - 0
@@ -94,8 +97,13 @@ at 0.15/8 um, and the tt and fast runs the final 0.15/12 um.
 A wake close enough to the trip can still settle after the read, because
 the time that sns needs to move the few millivolts grows without bound as
 the net current goes to zero. It stays short until very close to the trip.
-In the tt run, a wake 0.025 C above the swept rising trip set OT 0.28 us
-after VALID, and no wake of the three runs settled after the read.
+In a sampled run at tt while the design was sized (with a shorter delay
+device in en_buf), a wake 0.025 C above the swept rising trip set OT 0.28 us
+after VALID. The review's 30 wakes at the swept trips and 0.1 C and 0.3 C on
+either side, with OT_PREV low and high at every corner, settled within
+0.37 us of VALID (design review, cases that passed in the review of E1 to
+E8), and no wake
+of the CI run settled after the read.
 
 Changes kept off the macro
 --------------------------

@@ -93,13 +93,17 @@ started from the solution of a thrown-away longer step flipped a synchroniser
 flop between clock edges. Design failures, section "System run stopped at
 clock edges, and flops flipped between them", gives the runs and the
 settings tried. Most of the run's time goes into the clock edges: in
-``signoff sim`` of commit 3e190b2 at tt and 98 C, 8,768 of the run's 16,465
-steps were shorter than 0.1 ns. A step limit of 20 ns in place of 5 ns saved
+a ``signoff sim`` at tt and 98 C made by an earlier session whose commits did
+not land, 8,768 of the run's 16,465 steps were shorter than 0.1 ns, and in
+the 106 C deck of ``signoff sim signoff/drytrip.toml system --corner tt --at
+temp=106`` on commit 50e8420, 5,229 of its 9,589 time points lay within 4 ns
+of a clock edge. A step limit of 20 ns in place of 5 ns saved
 11% in one case and nothing in another, and a plain falling clock edge
-without the pieces was slower, so both were left out. In the CI sign-off run
-of commit 2a10bc5 a case of two readings took 12 min to 19 min and a single
-reading 6.5 min to 10 min, and these runs, which signoff starts last,
-decide most of the sign-off's time.
+without the pieces was slower, so both were left out. With the hold of sns and the replica legs VALID comes later, and in the CI
+run of commit 2030bea, with the nine cases on five cores beside the macro's
+sign-off, a case of two readings took 14 min to 23 min and a single reading
+8 min to 11 min of ngspice time. The system run therefore has its own configuration, which CI
+starts first, and its cases decide most of CI's time.
 
 Rule checks on the drawn core
 -----------------------------
