@@ -277,34 +277,34 @@ defaults are the fit at tt.
      - Source
    * - Rising trip, model
      - 110.81
-     - SLOW_MR
+     - 113.05
      - 110.24
      - C
-     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
    * - Rising trip, transistors, swept in the same bench
      - 110.88
-     - SLOW_TR
+     - 113.13
      - 110.88
      - C
-     - extracted, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+     - extracted, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
    * - Rising trip, transistors, read from wakes in the same bench
      - 110.83
-     - SLOW_TS
+     - 112.98
      - 110.73
      - C
-     - extracted, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+     - extracted, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
    * - Model against the larger of the two (limit 2 C)
      - 0.07
-     - SLOW_ERR
+     - 0.08
      - 0.64
      - C
-     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
    * - Falling trip, model
      - 89.97
-     - SLOW_MF
+     - 91.99
      - 89.48
      - C
-     - model, sign-off run of 2030bea (tt, fast); SLOWRUN (slow)
+     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
    * - VALID time, fitted
      - 14.36
      - 17.86

@@ -50,7 +50,7 @@ Every figure below is from the `signoff run` that `.ci/run` made in a clean clon
 | idd_pd, power-down supply current | at most 300 nA | 49.0 nA | fast | extracted |
 | loop_stability, phase margin | at least 45 deg | 57.6 deg | fast | extracted |
 | startup, V(R_T1) against VT ln 8 | 90% to 110% | 101.2% to 104.7% | fast | extracted |
-| model_trip, model's rising trip against the transistors' swept and sampled trips | at most 2 C | MODELROW | MODELWORST | model, `signoff sim` of commit 64cc758 |
+| model_trip, model's rising trip against the transistors' swept and sampled trips | at most 2 C | 0.07 C to 0.64 C | fast | model; slow from `signoff sim` of commit 64cc758 |
 | duty_current (stretch), average current at one reading per ms | at most 0.5 uA | 0.10 uA to 0.25 uA | fast | model |
 | seq_bench, failed checks of the sequencer bench | 0 | 0 | 1 MHz and 10 MHz | Icarus |
 | seq_reset, sequencer outputs unknown after reset | 0 | 0 | | Icarus |
