@@ -458,6 +458,12 @@ between clock edges in some cases (the project's Design failures, section
 Curves
 ------
 
+The plots were drawn by ``make plots`` before the hold of sns and the
+replica legs of ``valid_cmp`` went in, on a commit of an earlier session that
+did not land, so they show the macro as it was then: its trips and loop are
+unchanged to within the figures above, but its wake shows VALID at 9.3 us
+against 14.4 us now. They are to be drawn again from the current macro.
+
 .. image:: plots/ot_temperature.png
 
 OT against temperature at the three corners, swept up from -40 C and down
