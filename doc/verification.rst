@@ -55,6 +55,16 @@ The sample bench runs five wakes and reads OT 1 us after VALID: 98 C and
 edge 100 ns after a reading at 122 C. It also prints the largest error of the
 PTAT current from the VALID edge to the read against its settled value.
 
+The rewake bench takes a first reading long enough for VALID to rise, drops
+EN for 100 ns and raises it again, with OT_PREV high and the die at 125 C. It
+prints the highest level of OT or VALID from the second EN edge until VALID
+rises for good, and counts a wrong reading when OT is low 1 us after the
+first rise of VALID after that edge, which is where a controller that follows
+VALID would read it. Its rows run at every corner and at tt with 1.08 V. The
+bench steps at most 3 ns, because with 10 ns steps ngspice stopped with
+"timestep too small" in an npn unit at the falling EN edge at the slow
+corner.
+
 System run
 ----------
 

@@ -277,6 +277,56 @@ foreach {name folder description vdd} {
     case $name "$description must fail" $body
 }
 
+puts "Testing rewake.tcl"
+
+case rewake-ot-higher {OT above VALID before VALID rises} {
+    expect_figures [run_post rewake $scratch/rewake_ot_higher] {
+        early_pct 45 0.01 errors 0 0 first_valid_us 12.915 0.01 valid_us 12.915 0.01
+    }
+}
+
+case rewake-valid-higher {VALID above OT before it rises} {
+    expect_figures [run_post rewake $scratch/rewake_valid_higher] {early_pct 45 0.01 errors 0 0}
+}
+
+case rewake-false-valid {VALID pulses at the second EN edge, and OT is read low after it} {
+    expect_figures [run_post rewake $scratch/rewake_false_valid] {
+        early_pct 100 0.01 errors 1 0 first_valid_us 0.01 0.005 valid_us 12.915 0.01
+    }
+}
+
+case rewake-low-supply {levels follow SIGNOFF_VDD} {
+    expect_figures [run_post rewake $scratch/rewake_low_supply 1.08] {early_pct 56 0.01 errors 0 0}
+}
+
+case rewake-expect-low {OT read high where low is expected} {
+    expect_figures [run_post rewake $scratch/rewake_expect_low] {errors 1 0}
+}
+
+case rewake-no-second-valid {a second reading without VALID is an error, judged to the end} {
+    expect_figures [run_post rewake $scratch/rewake_no_second_valid] {
+        early_pct 100 0.01 errors 1 0
+    } {first_valid_us valid_us}
+}
+
+case rewake-late-valid {a VALID too late to read is an error} {
+    expect_figures [run_post rewake $scratch/rewake_late_valid] {errors 1 0 valid_us 25.415 0.01}
+}
+
+foreach {name folder description vdd} {
+    rewake-no-first-valid-fails rewake_no_first_valid {no VALID in the first reading} 1.2
+    rewake-no-file-fails rewake_no_file {no rewake.txt} 1.2
+    rewake-no-windows-fails rewake_no_windows {no rewake.windows} 1.2
+    rewake-no-column-fails rewake_no_column {no v(ot) column} 1.2
+    rewake-text-line-fails rewake_text_line {a warning line in the data} 1.2
+    rewake-bad-expect-fails rewake_bad_expect {expect = 2} 1.2
+    rewake-window-missing-fails rewake_window_missing {no t_second in rewake.windows} 1.2
+    rewake-no-supply-fails rewake_ot_higher {no SIGNOFF_VDD} {}
+} {
+    set body [format {expect_failure [run_post rewake %s %s]} [list $scratch/$folder] [list $vdd]]
+    case $name "$description must fail" $body
+}
+
 puts "Testing wake.tcl on ngspice output"
 
 # Write a small deck into a folder and run it through ngspice

@@ -182,6 +182,45 @@ proc cases::sample {folder wakes} {
     }
 }
 
+# Write one run of the rewake bench
+# EN crosses half the supply at 2.025 us, falls at 24.01 us and rises again
+# at 24.11 us. The first VALID rises at 16.025 us. In the second reading
+# VALID rises for good at 37.025 us, and OT rises at 37.5 us, so a read
+# 1 us after that edge is high.
+proc cases::rewake {folder args} {
+    set options [dict merge {
+        vdd 1.2 expect 1 ot_peak 0 valid_peak 0 false_pulse 0 first_valid 1 second_valid 37000
+    } $args]
+    dict with options {}
+    file mkdir $folder
+
+    set enable [list 0 0 2000 0 2050 $vdd 24000 $vdd 24020 0 24100 0 24120 $vdd]
+
+    set valid {0 0}
+    if {$first_valid} {
+        lappend valid 16000 0 16050 $vdd 24010 $vdd 24030 0
+    }
+    if {$valid_peak > 0} {
+        lappend valid 30000 0 30050 [expr {$valid_peak * $vdd}] 30100 0
+    }
+    if {$false_pulse} {
+        lappend valid 24115 0 24125 $vdd 24130 $vdd 24140 0
+    }
+    if {$second_valid ne "never"} {
+        lappend valid $second_valid 0 [expr {$second_valid + 50}] $vdd
+    }
+
+    set ot {0 0}
+    if {$ot_peak > 0} {
+        lappend ot 31000 0 31050 [expr {$ot_peak * $vdd}] 31100 0
+    }
+    lappend ot 37480 0 37500 $vdd
+
+    table [file join $folder rewake.txt] {10 50000} [dict create \
+        v(en_pin) $enable v(valid) $valid v(ot) $ot]
+    settings [file join $folder rewake.windows] [list t_first 2e-06 t_second 2.405e-05 t_end 5e-05 expect $expect]
+}
+
 # Write every case
 proc cases::all {folder} {
     set good {
@@ -249,6 +288,26 @@ proc cases::all {folder} {
     close [open [file join $folder sample_empty sample2.txt] w]
     settings [file join $folder sample_bad_expect sample1.windows] {t_en 2e-06 t_end 2e-05 expect 2}
     settings [file join $folder sample_window_missing sample3.windows] {t_en 2e-06 expect 1}
+
+    rewake [file join $folder rewake_ot_higher] ot_peak 0.45 valid_peak 0.30
+    rewake [file join $folder rewake_valid_higher] ot_peak 0.30 valid_peak 0.45
+    rewake [file join $folder rewake_false_valid] false_pulse 1
+    rewake [file join $folder rewake_low_supply] vdd 1.08 ot_peak 0.56
+    rewake [file join $folder rewake_expect_low] expect 0
+    rewake [file join $folder rewake_no_second_valid] second_valid never ot_peak 0.2
+    rewake [file join $folder rewake_late_valid] second_valid 49500
+    rewake [file join $folder rewake_no_first_valid] first_valid 0
+    foreach name {
+        rewake_no_file rewake_no_windows rewake_no_column rewake_text_line rewake_bad_expect rewake_window_missing
+    } {
+        rewake [file join $folder $name]
+    }
+    file delete [file join $folder rewake_no_file rewake.txt]
+    file delete [file join $folder rewake_no_windows rewake.windows]
+    drop_column [file join $folder rewake_no_column rewake.txt] v(ot)
+    append_line [file join $folder rewake_text_line rewake.txt] "Warning: no convergence"
+    settings [file join $folder rewake_bad_expect rewake.windows] {t_first 2e-06 t_second 2.405e-05 t_end 5e-05 expect 2}
+    settings [file join $folder rewake_window_missing rewake.windows] {t_first 2e-06 t_end 5e-05 expect 1}
 
     sweep [file join $folder sweep]
 }
