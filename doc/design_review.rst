@@ -411,6 +411,12 @@ part stands in ``signoff/pending``.
        supply. The review's wakes found no early pulse of OT or VALID in any
        wake from power-down.
      - Wake bench, row ``quiet_until_valid``.
+   * - V1
+     - A second EN edge 100 ns after a reading gave VALID at once at 1.08 V
+       and 125 C, so OT read low.
+     - Serious
+     - MR clamps the VALID trigger's first stage in power-down.
+     - Rewake bench, rows ``rewake_quiet`` and ``rewake_reading``.
 
 Cases that passed in the review of E1 to E8
 -------------------------------------------

@@ -99,6 +99,8 @@ slow --at temp=125 --at vdd=1.08``) at 18.5 us, against the 20 us limit.
 
 In power-down, MQC holds ``vr`` at VDD so that every PMOS copy is off, MH
 clamps ``hi`` low, and MF opens the foot of MB, whose drain RS holds at VDD.
+In the VALID Schmitt trigger, MR clamps the first stage's output low, so a
+reading that starts 100 ns after the last one finds the trigger reset.
 
 The delay is the rppd and cap_cmim product of about 4.5 us, against 7.3 us
 before, and VALID rises when the delay node falls to the Schmitt trigger's low

@@ -16,7 +16,7 @@ xcore VDD VSS en_int enb_int hys sns ival vbp vbp core
 xcmp VDD VSS en_int enb_int ival dly valid_cmp
 
 * output buffers
-xvst VDD VSS dly en_int VALID schmitt
+xvst VDD VSS dly en_int enb_int VALID schmitt
 xost VDD VSS sns en_int enb_int hold VALID OT ot_schmitt
 
 * estimated wire loads

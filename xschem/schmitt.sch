@@ -13,9 +13,13 @@ T {input NMOS short, because these
 gates sit high in power-down and
 tunnel about 9 nA/um2 at ff, 125 C.
 The long foot MF sets the pull-down
-strength. It is off in power-down,
-and its leak holds x low, which
-keeps the output quiet as en rises.} 330 170 0 0 0.2 0.2 {}
+strength. It is off in power-down.} 330 170 0 0 0.2 0.2 {}
+T {MR clamps x in power-down: left
+floating, x kept most of VDD through
+a 100 ns EN-low at 125 C, and the
+next EN edge passed it to the output.
+Minimum size, because its gate sits
+high in power-down.} 1540 100 0 0 0.2 0.2 {}
 T {weak feedback,
 hysteresis 11 to 19% of
 VDD} 560 -260 0 0 0.2 0.2 {}
@@ -129,3 +133,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 280 250 0 0 {name=MF l=6u w=0.15u ng=1 m=1 model=
 C {lab_pin.sym} 260 250 0 0 {name=l13 sig_type=std_logic lab=en}
 C {lab_pin.sym} 370 150 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 300 200 0 0 {name=l15 sig_type=std_logic lab=nf}
+C {ipin.sym} -100 340 0 0 {name=p6 lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l16 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1580 300 0 0 {name=l17 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 300 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 330 0 1 {name=l19 sig_type=std_logic lab=VSS}
