@@ -256,11 +256,11 @@ proc closed_form_model {rise_c fall_c} {
         VALID_TIME_US 10.0 IDD_ON 4e-6 IDD_PD 1e-8]
 }
 
-proc ramp {parameters} {
+proc ramp {parameters {defines {}}} {
     global scratch
     file delete [file join $scratch ramp.txt]
-    model::icarus ramp $parameters {SUPPLY 1.2}
-    return [waveform::read_settings [file join $scratch ramp.txt] {rise_c fall_c valid_us}]
+    model::icarus ramp $parameters {SUPPLY 1.2} {} $defines
+    return [waveform::read_settings [file join $scratch ramp.txt] {rise_c fall_c valid_us idd_on_ua idd_pd_na}]
 }
 
 case ramp-known {rising trip at 110 C, falling trip at 90 C, VALID after 10 us} {
@@ -268,15 +268,44 @@ case ramp-known {rising trip at 110 C, falling trip at 90 C, VALID after 10 us} 
     set rise [dict get $trips rise_c]
     set fall [dict get $trips fall_c]
     expr {$rise >= 110.0 && $rise <= 110.02 && $fall <= 90.0 && $fall >= 89.98
-          && [close_to [dict get $trips valid_us] 10.0 1e-9] ? "ok" : $trips}
+          && [close_to [dict get $trips valid_us] 10.0 1e-9]
+          && [close_to [dict get $trips idd_on_ua] 4.0 1e-9]
+          && [close_to [dict get $trips idd_pd_na] 10.0 1e-9] ? "ok" : $trips}
 }
 
 case ramp-known-other {rising trip at 104 C, falling trip at 85 C, VALID after 23 us} {
-    set trips [ramp [dict replace [closed_form_model 104.0 85.0] VALID_TIME_US 23.0]]
+    set parameters [dict replace [closed_form_model 104.0 85.0] VALID_TIME_US 23.0 IDD_ON 6.5e-6 IDD_PD 2.5e-9]
+    set trips [ramp $parameters]
     set rise [dict get $trips rise_c]
     set fall [dict get $trips fall_c]
     expr {$rise >= 104.0 && $rise <= 104.02 && $fall <= 85.0 && $fall >= 84.98
-          && [close_to [dict get $trips valid_us] 23.0 1e-9] ? "ok" : $trips}
+          && [close_to [dict get $trips valid_us] 23.0 1e-9]
+          && [close_to [dict get $trips idd_on_ua] 6.5 1e-9]
+          && [close_to [dict get $trips idd_pd_na] 2.5 1e-9] ? "ok" : $trips}
+}
+
+# Read a default from the model's parameter list
+proc shipped_default {name} {
+    global root
+    set channel [open [file join $root model drytrip_model.sv] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp "parameter real $name = (\\S+)," $text -> value]} {
+        return -code error "no default for $name"
+    }
+    return $value
+}
+
+case ramp-shipped {the shipped defaults stand in place of the fitted parameters} {
+    set trips [ramp [dict replace [closed_form_model 110.0 90.0] VALID_TIME_US 3.0 IDD_ON 9e-6] SHIPPED_DEFAULTS]
+    set valid_us [shipped_default VALID_TIME_US]
+    set idd_on_ua [expr {[shipped_default IDD_ON] * 1e6}]
+    expr {[close_to [dict get $trips valid_us] $valid_us 1e-6]
+          && [close_to [dict get $trips idd_on_ua] $idd_on_ua 1e-6] ? "ok" : $trips}
+}
+
+case ramp-bad-define {a macro name that is not upper case is an error} {
+    expect_error {ramp [closed_form_model 110.0 90.0] shipped} "not a testbench macro*"
 }
 
 case ramp-no-trip {a trip above the ramp is an error} {
@@ -285,6 +314,38 @@ case ramp-no-trip {a trip above the ramp is an error} {
 
 case ramp-no-valid {a model that never gives VALID is an error} {
     expect_error {ramp [dict replace [closed_form_model 110.0 90.0] VALID_TIME_US 2000.0]} "ramp in Icarus failed*"
+}
+
+puts "Testing the shipped defaults against the fit"
+
+set fitted_ramp {rise_c 110.8 fall_c 90.0 valid_us 14.36 idd_on_ua 5.05 idd_pd_na 1.35}
+
+case defaults-known {errors of an old fit against a new one} {
+    set errors [model::default_errors $fitted_ramp {rise_c 110.66 fall_c 90.1 valid_us 8.95 idd_on_ua 4.36 idd_pd_na 5.45}]
+    expr {[close_to [dict get $errors valid_pct] 37.674 0.001]
+          && [close_to [dict get $errors idd_on_pct] 13.663 0.001]
+          && [close_to [dict get $errors idd_pd_pct] 303.704 0.001]
+          && [close_to [dict get $errors rise_c] 0.14 1e-9] ? "ok" : $errors}
+}
+
+case defaults-other-side {figures above the fit give the same distances} {
+    set errors [model::default_errors $fitted_ramp {rise_c 110.94 fall_c 90.0 valid_us 19.77 idd_on_ua 5.74 idd_pd_na 1.35}]
+    expr {[close_to [dict get $errors valid_pct] 37.674 0.001]
+          && [close_to [dict get $errors idd_on_pct] 13.663 0.001]
+          && [close_to [dict get $errors idd_pd_pct] 0.0 1e-9]
+          && [close_to [dict get $errors rise_c] 0.14 1e-9] ? "ok" : $errors}
+}
+
+case defaults-missing {a ramp without a current is an error} {
+    expect_error {model::default_errors $fitted_ramp {rise_c 110.8 valid_us 14.36 idd_on_ua 5.05}} "*no idd_pd_na*"
+}
+
+case defaults-garbled {a figure that is not a number is an error} {
+    expect_error {model::default_errors $fitted_ramp {rise_c 110.8 valid_us late idd_on_ua 5.05 idd_pd_na 1.35}} "*not a number*"
+}
+
+case defaults-zero-fit {a fitted current of zero is an error} {
+    expect_error {model::default_errors [dict replace $fitted_ramp idd_pd_na 0] $fitted_ramp} "*not positive*"
 }
 
 puts "Testing the duty-cycle average in Icarus, through the sequencer"

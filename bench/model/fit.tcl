@@ -221,6 +221,32 @@ proc model::trip_error {model_c transistor_c} {
     return [expr {abs($model_c - $transistor_c)}]
 }
 
+# Compare the shipped model's ramp with the fitted model's
+# Times and currents are in percent of the fitted figure, the trip in C.
+proc model::default_errors {fitted shipped} {
+    set errors [dict create]
+    foreach {name figure} {valid_pct valid_us idd_on_pct idd_on_ua idd_pd_pct idd_pd_na rise_c rise_c} {
+        foreach {label ramp} [list fitted $fitted shipped $shipped] {
+            if {![dict exists $ramp $figure]} {
+                return -code error "the $label ramp gave no $figure"
+            }
+            if {![waveform::is_number [dict get $ramp $figure]]} {
+                return -code error "the $label ramp's $figure is not a number: [dict get $ramp $figure]"
+            }
+        }
+        set fit [dict get $fitted $figure]
+        set error [expr {abs([dict get $shipped $figure] - $fit)}]
+        if {$name ne "rise_c"} {
+            if {$fit <= 0} {
+                return -code error "the fitted $figure is not positive: $fit"
+            }
+            set error [expr {$error / $fit * 100.0}]
+        }
+        dict set errors $name $error
+    }
+    return $errors
+}
+
 # Write the fitted parameters as an SV parameter list
 proc model::write_parameters {parameters path} {
     set lines {}
@@ -411,9 +437,10 @@ proc model::wake_run {vdd} {
 }
 
 # Model runs in Icarus
-# settings are the testbench's own parameters, and sources the project's other
-# modules that it needs.
-proc model::icarus {name parameters settings {sources {}}} {
+# settings are the testbench's own parameters, sources the project's other
+# modules that it needs, and defines the testbench's macros. A run with
+# macros writes its program and log under a name of its own.
+proc model::icarus {name parameters settings {sources {}} {defines {}}} {
     global env
     variable root
     set folder $env(SIGNOFF_DIR)
@@ -425,8 +452,16 @@ proc model::icarus {name parameters settings {sources {}}} {
         }
         lappend options -P${name}_tb.$setting=$value
     }
-    set program [file join $folder $name.vvp]
-    set log [file join $folder $name.log]
+    set run $name
+    foreach define $defines {
+        if {![regexp {^[A-Z][A-Z0-9_]*$} $define]} {
+            return -code error "not a testbench macro: $define"
+        }
+        lappend options -D$define
+        append run _[string tolower $define]
+    }
+    set program [file join $folder $run.vvp]
+    set log [file join $folder $run.log]
     puts "running $name"
     set here [pwd]
     set failed [catch {

@@ -25,8 +25,21 @@ proc main {} {
     }
 
     # Ramp the model
+    set ramp_figures {rise_c fall_c valid_us idd_on_ua idd_pd_na}
+    set ramp_file [file join $::env(SIGNOFF_DIR) ramp.txt]
+    file delete $ramp_file
     model::icarus ramp $parameters [list SUPPLY $vdd]
-    set ramp [waveform::read_settings [file join $::env(SIGNOFF_DIR) ramp.txt] {rise_c fall_c valid_us}]
+    set ramp [waveform::read_settings $ramp_file $ramp_figures]
+
+    # Ramp the model as shipped, whose defaults are the fit at tt
+    if {[waveform::environment SIGNOFF_CORNER] eq "tt"} {
+        file delete $ramp_file
+        model::icarus ramp $parameters [list SUPPLY $vdd] {} {SHIPPED_DEFAULTS}
+        set shipped [waveform::read_settings $ramp_file $ramp_figures]
+        dict for {name value} [model::default_errors $ramp $shipped] {
+            puts [format "defaults_%s = %.6g" $name $value]
+        }
+    }
 
     # Sweep the transistors
     set wake_c [dict get $model::transistor_sweep from]

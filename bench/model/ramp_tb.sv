@@ -18,8 +18,11 @@ module ramp_tb;
     wire ot;
     wire valid;
 
+    // Leave the fit out to run the model as shipped
     drytrip_model #(
+`ifndef SHIPPED_DEFAULTS
 `include "fitted.svh"
+`endif
     ) dut (
         .VDD(vdd), .VSS(vss), .EN(en), .OT_PREV(ot_prev), .OT(ot), .VALID(valid),
         .temp_c(temp_c), .idd(idd)
@@ -32,6 +35,8 @@ module ramp_tb;
     real fall_c;
     real enabled_at;
     real valid_at;
+    real idd_on;
+    real idd_pd;
     logic previous;
     integer results;
 
@@ -58,11 +63,13 @@ module ramp_tb;
 
         // Wake at the cold end with OT_PREV low
         #1000;
+        idd_pd = idd;
         en = 1'b1;
         enabled_at = $realtime;
         wait (valid === 1'b1);
         valid_at = $realtime;
         #1001;
+        idd_on = idd;
         step_to(LOW_C);
         if (ot !== 1'b0) begin
             $fatal(1, "OT is high at %0.2f C", LOW_C);
@@ -102,8 +109,8 @@ module ramp_tb;
         end
 
         results = $fopen("ramp.txt", "w");
-        $fwrite(results, "rise_c = %.4f\nfall_c = %.4f\nvalid_us = %.6g\n", rise_c, fall_c,
-                (valid_at - enabled_at) / 1000.0);
+        $fwrite(results, "rise_c = %.4f\nfall_c = %.4f\nvalid_us = %.6g\nidd_on_ua = %.6g\nidd_pd_na = %.6g\n",
+                rise_c, fall_c, (valid_at - enabled_at) / 1000.0, idd_on * 1e6, idd_pd * 1e9);
         $fclose(results);
         $display("model rise %.2f C, fall %.2f C", rise_c, fall_c);
         $finish;
