@@ -417,6 +417,12 @@ part stands in ``signoff/pending``.
      - Serious
      - MR clamps the VALID trigger's first stage in power-down.
      - Rewake bench, rows ``rewake_quiet`` and ``rewake_reading``.
+   * - V2
+     - The model's defaults were an old fit, so chip simulations saw VALID
+       5.4 us early and 13.5% less awake current.
+     - Minor
+     - Defaults set from the model bench's fit at tt.
+     - Model bench at tt, rows ``model_defaults_*``.
 
 Cases that passed in the review of E1 to E8
 -------------------------------------------

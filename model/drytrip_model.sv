@@ -4,35 +4,35 @@
 
 module drytrip_model #(
     // Defaults are the fit that the model bench printed at tt (1.2 V, 27 C)
-    // in a signoff sim run of commit c1adfc4.
+    // in signoff sim signoff/drytrip.toml model --corner tt of commit 7f8308e.
 
     // PTAT gain m = V(R_T1) / (VT ln 8) at three temperatures
     parameter real COLD_C = -40.0,
     parameter real MID_C = 30.0,
     parameter real HOT_C = 100.0,
-    parameter real GAIN_COLD = 1.0128,
-    parameter real GAIN_MID = 1.0246,
-    parameter real GAIN_HOT = 1.0372,
+    parameter real GAIN_COLD = 1.01276,
+    parameter real GAIN_MID = 1.02463,
+    parameter real GAIN_HOT = 1.03723,
 
     // rppd resistors about the middle temperature
-    parameter real R_T1 = 103.06e3,
-    parameter real R_TC1 = 2.033e-4,
-    parameter real R_TC2 = 7.856e-7,
-    parameter real R_T2H = 629.74e3,
-    parameter real R_T2L = 92.29e3,
-    parameter real R_T2_TC = -5.157e-5,
-    parameter real K_SUP = 3.19e-3,
+    parameter real R_T1 = 103.064e3,
+    parameter real R_TC1 = 2.03287e-4,
+    parameter real R_TC2 = 7.85826e-7,
+    parameter real R_T2H = 629.737e3,
+    parameter real R_T2L = 92.2904e3,
+    parameter real R_T2_TC = -5.15605e-5,
+    parameter real K_SUP = 3.19736e-3,
 
     // Qs (four units) at its collector current I_0 and the middle temperature
-    parameter real VG0 = 0.98094,
-    parameter real ETA = 4.3000,
-    parameter real VBE_0 = 0.57051,
-    parameter real I_0 = 0.13501e-6,
+    parameter real VG0 = 0.980941,
+    parameter real ETA = 4.29994,
+    parameter real VBE_0 = 0.570507,
+    parameter real I_0 = 0.135014e-6,
 
     // wake and supply current
-    parameter real VALID_TIME_US = 8.95,
-    parameter real IDD_ON = 4.36e-6,
-    parameter real IDD_PD = 5.45e-9
+    parameter real VALID_TIME_US = 14.3642,
+    parameter real IDD_ON = 5.0423e-6,
+    parameter real IDD_PD = 1.35093e-9
 ) (
     input real VDD,
     input real VSS,
