@@ -184,7 +184,7 @@ The wake and sample benches at both ends of the temperature range (-40 C and
 125 C) and of the supply range (1.08 V and 1.32 V) at every corner ran in the
 sign-off until they no longer fitted its time. They now run by ``make
 ranges`` (configuration ``bench/ranges/ranges.toml``), on the extracted core.
-In ``make ranges`` at commit 5998827 every row was met:
+In ``make ranges`` at commit cf08254 every row was met:
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +199,8 @@ In ``make ranges`` at commit 5998827 every row was met:
      - slow, 125 C, 1.08 V
    * - ``quiet_until_valid_range``, highest OT or VALID before VALID
      - at most 50% of VDD
-     - 49.82%
-     - fast, 125 C, 1.32 V
+     - 49.996%
+     - tt, 125 C, 1.08 V
    * - ``settling_range``, error of I from VALID to the OT read
      - at most 1%
      - 0.68%

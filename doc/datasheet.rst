@@ -3,8 +3,8 @@ drytrip datasheet
 
 drytrip is an over-temperature detector for the power amplifier corner of a
 2.4 GHz radio on IHP SG13G2. It asserts OT when the die rises past about
-111 C and releases it near 91 C. It is untrimmed, draws about 4.4 uA while
-awake and about 0.15 uA in power-down, and is meant to be woken for a short
+111 C and releases it near 91 C. It is untrimmed, draws about 5 uA while
+awake and under 50 nA in power-down, and is meant to be woken for a short
 reading once per millisecond by the duty-cycle sequencer ``drytrip_seq``.
 
 You power the macro up with EN, wait for VALID, read OT at least 1 us later,
@@ -21,7 +21,7 @@ Every figure below is marked with where it comes from:
 * **flow**: the sequencer after the stock OpenROAD flow.
 
 Each figure names its run. Most come from the sign-off run of commit
-2030bea, made by ``.ci/run`` in a clean clone (``signoff run
+cf08254, made by ``.ci/run`` in a clean clone (``signoff run
 signoff/drytrip.toml`` and ``signoff run signoff/system.toml``). Figures at "every corner" cover tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, worst-case resistors, capacitors and bipolars) and fast
 (ff, 1.32 V, 125 C, best-case passives and bipolars).
@@ -68,7 +68,7 @@ A reading runs as follows:
 #. The start-up brings the PTAT loop up. OT and VALID stay below half the
    supply.
 #. VALID rises 12.6 us to 18.5 us after EN (``make ranges`` at commit
-   5998827). OT settles within a few hundred nanoseconds and then follows
+   cf08254). OT settles within a few hundred nanoseconds and then follows
    the temperature. The hysteresis state follows OT_PREV until about 0.2 us
    after VALID.
 #. Read OT at least 1 us after VALID rises. By then the PTAT current is
@@ -86,8 +86,9 @@ read. The design note on readings from a wake describes the hold.
 The sequencer does exactly this. With a blanking count of ``blank`` clocks at
 a clock of f_clk it holds EN high for the blanking count, the VALID time, two
 clocks of synchroniser and a settle wait of ceil(1 us × f_clk) + 1 clocks.
-At 10 MHz that is 10.6 us for the typical VALID time of 9.3 us and a
-blanking count of 4 (the sequencer's testbench at 10 MHz). It then holds EN
+At 10 MHz that is 15.6 us for the typical VALID time of 14.4 us and a
+blanking count of 4 (the sequencer's testbench at 10 MHz on the model's
+defaults, ``make seq`` on commit cf08254). It then holds EN
 low for at least 0.2 us before it serves another request.
 
 Timing requirements
@@ -111,8 +112,11 @@ Timing requirements
      - The PTAT current settles to 1% by then at every corner.
    * - EN low between readings
      - at least 100 ns
-     - The VALID delay is reset while EN is low. A second EN edge 100 ns
-       after the first reading ends reads correctly at every corner.
+     - The VALID delay and the VALID Schmitt trigger are reset while EN is
+       low. A second EN edge 100 ns after a reading gives no early VALID
+       and reads correctly at 125 C at every corner and at tt with 1.08 V
+       (rows ``rewake_quiet`` and ``rewake_reading``, sign-off run of
+       cf08254).
    * - EN low while VDD ramps
      - until VDD is within 1.08 V to 1.32 V
      - Through a 100 us supply ramp with EN high, VALID rises with the PTAT
@@ -156,101 +160,101 @@ corner.
      - 110.8
      - 113.0
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Falling trip read from a wake, OT_PREV high, every corner
      - 90.4
      - 90.4
      - 92.3
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Rising trip swept up from -40 C, every corner
      - 110.9
      - 110.9
      - 113.1
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Falling trip swept down from 140 C, every corner
      - 90.4
      - 90.4
      - 92.4
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Rising trip swept, 30 mismatch samples at tt
      - 107.1
      - 111.4 (mean)
      - 117.9
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Rising-trip sigma, 30 samples at tt
      - 
      - 2.75
      - 
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Hysteresis (swept rising less falling trip)
      - 20.25
      - 20.5
      - 20.75
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Rising-trip shift over 1.08 V to 1.32 V, tt
      - 
      - 0.25
      - 
      - C
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - VALID time from EN, every corner
      - 12.9
      - 14.4
      - 17.9
      - us
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - VALID time from EN, -40 C and 125 C at 1.08 V and 1.32 V
      - 12.6
      - 
      - 18.5
      - us
-     - extracted, make ranges of 5998827
+     - extracted, make ranges of cf08254
    * - Error of the PTAT current from VALID to the read 1 us later
      - 0.55
      - 0.56
      - 0.75
      - %
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Supply current, awake, tt
      - 
      - 5.05
      - 
      - uA
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Supply current, power-down, fast, 1.32 V, 125 C
      - 
      - 
      - 49.0
      - nA
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Phase margin of the PTAT loop
      - 57.6
      - 66.4
      - 75.4
      - deg
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - V(R_T1) after start-up, share of VT ln 8
      - 101.2
      - 102.4
      - 104.7
      - %
-     - extracted, sign-off run of 2030bea
+     - extracted, sign-off run of cf08254
    * - Core area (bounding box)
      - 
      - 40,129
      - 
      - um2
-     - layout of 2030bea
+     - layout of cf08254
 
-OT and VALID stay below 49.9% of VDD from the EN edge until VALID at every
-corner (extracted, sign-off run of 2030bea) and at both ends of the
-temperature and supply ranges (make ranges of 5998827). A reading from a wake
+OT and VALID stay below 48.8% of VDD from the EN edge until VALID at every
+corner (extracted, sign-off run of cf08254), and below half the supply at
+both ends of the temperature and supply ranges (make ranges of cf08254). A reading from a wake
 flips at the trips read from a wake, which lie within 0.15 C of the swept ones
 (see A reading).
 
@@ -264,7 +268,9 @@ inputs, a real input ``temp_c`` for the die temperature in C and a real output
 by the model bench from block runs of the transistors at that corner: the core
 awake in both hysteresis states over temperature and supply, a four-unit Qs
 at a quarter of the fitted current, and a wake of the whole macro. The
-defaults are the fit at tt.
+defaults are the fit at tt, and the model bench holds the model as shipped
+within a tenth of that fit in VALID time and in both currents, and within
+2 C in its rising trip.
 
 .. list-table::
    :header-rows: 1
@@ -280,43 +286,43 @@ defaults are the fit at tt.
      - 113.05
      - 110.24
      - C
-     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
+     - model, sign-off run of cf08254
    * - Rising trip, transistors, swept in the same bench
      - 110.88
      - 113.13
      - 110.88
      - C
-     - extracted, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
+     - extracted, sign-off run of cf08254
    * - Rising trip, transistors, read from wakes in the same bench
      - 110.83
      - 112.98
      - 110.73
      - C
-     - extracted, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
+     - extracted, sign-off run of cf08254
    * - Model against the larger of the two (limit 2 C)
      - 0.07
      - 0.08
      - 0.64
      - C
-     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
+     - model, sign-off run of cf08254
    * - Falling trip, model
      - 89.97
      - 91.99
-     - 89.48
+     - 89.45
      - C
-     - model, sign-off run of 2030bea (tt, fast); ``signoff sim signoff/drytrip.toml model --corner slow`` of commit 64cc758 (slow)
+     - model, sign-off run of cf08254
    * - VALID time, fitted
      - 14.36
      - 17.86
-     - 12.86
+     - 12.87
      - us
-     - model, sign-off run of 2030bea
+     - model, sign-off run of cf08254
    * - Average supply current at one reading per millisecond
      - 0.135
      - 0.096
      - 0.252
      - uA
-     - model, sign-off run of 2030bea
+     - model, sign-off run of cf08254
 
 The average current is taken with the sequencer at 10 MHz and its longest
 blanking count of 255, which holds EN high for 26.6 us a reading. The
@@ -391,22 +397,22 @@ clocks since the EN edge throughout the blanking.
      - Source
    * - Failed checks of its testbench on the model, 1 MHz and 10 MHz
      - 0
-     - Icarus, sign-off run of 2030bea
+     - Icarus, sign-off run of cf08254
    * - Unknown outputs after reset
      - 0
-     - Icarus, sign-off run of 2030bea
+     - Icarus, sign-off run of cf08254
    * - Routing, antenna and DRC violations
      - 0
-     - flow, sign-off run of 2030bea
+     - flow, sign-off run of cf08254
    * - Setup slack, slow corner, 10 MHz, 5% derate
      - 78.3 ns
-     - flow, sign-off run of 2030bea
+     - flow, sign-off run of cf08254
    * - Hold slack, fast corner, 5% derate
      - 0.12 ns
-     - flow, sign-off run of 2030bea
+     - flow, sign-off run of cf08254
    * - Area
      - 3,251 um2 at 35% utilisation
-     - flow, sign-off run of 2030bea
+     - flow, sign-off run of cf08254
 
 The flow's KLayout DRC leaves out the kit's density rules, which apply to the
 whole chip after its fill.
@@ -418,7 +424,7 @@ The sequencer was synthesised for a 1 MHz clock to sg13g2_stdcell (121
 cells) and simulated as transistors with the macro (extracted core) in
 ngspice, the clock through a standard-cell buffer. Its en and ot_latched
 drive the macro's EN and OT_PREV, and the macro's OT and VALID drive its
-synchronisers. The figures are from the sign-off run of commit 2030bea
+synchronisers. The figures are from the sign-off run of commit cf08254
 (``signoff run signoff/system.toml``, extracted, with the sequencer as
 transistors). The time is from the last rise of VALID to the fall of EN that
 ends the reading, the lesser of the two where a case has two readings.
@@ -443,7 +449,7 @@ ends the reading, the lesser of the two where a case has two readings.
      - low, low; 3.54 us
    * - One at 106 C from ot_latched high, set by an initial condition
      - high
-     - high; 3.91 us
+     - high; 3.90 us
      - high; 3.96 us
      - high; 3.25 us
 

@@ -63,7 +63,7 @@ trigger, so sns carries less capacitance. The crowbar is limited instead by
 a long header (0.15/10 um) gated by the enable and by the long foot MF.
 
 The figures of the ``sampled`` bench in the CI sign-off run of commit
-2030bea (gaps of the sampled trips from the swept ones, and OT edges later
+cf08254 (gaps of the sampled trips from the swept ones, and OT edges later
 than the read over the bench's 14 wakes):
 
 .. list-table::

@@ -33,7 +33,7 @@ The core (op-amp, PTAT generator and sense stage) is drawn in Magic by a Tcl scr
 
 ## Results
 
-Every figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit 2030bea with an empty HOME, unless the row names another run. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). That run took 39 min 47 s on 8 cores, over the 30-minute aim, and ended with SIGNOFF PASS for the core and for the system run, and SIGNOFF FAIL for the macro: the model bench stopped at the slow corner (ngspice gave NaN at the first time point of its core deck, whose OT Schmitt trigger was left unpowered), and the planted fault of the VALID delay resistor placed as rhigh gave no VALID at all at the fast corner, so its duty run gave no figure and the fault did not count as caught. The model deck was fixed in commit 64cc758, and the fault was replaced by a delay capacitor of four units instead of two, whose VALID time still gives a figure at every corner. The figures marked so come from `signoff sim` runs of the fixed commit. Every project test passed.
+Every figure below is from the `signoff run` that `.ci/run` made in a clean clone of commit cf08254 with an empty HOME and a copy of the locked rows beside it, unless the row names another run. The core (op-amp, PTAT generator and sense stage) is the extracted layout, with capacitance only, and the other cells are schematics with estimated wire loads. The source column marks each figure as extracted (transistors with the extracted core), model (the real-number model), Icarus (the sequencer's logic bench) or flow (the sequencer after the OpenROAD flow). That run took 70 min 6 s on 8 cores, well over the 30-minute aim, and ended with SIGNOFF PASS for the core, for the system run and for the macro, whose lock comparison and four planted faults passed. Every project test passed.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -45,12 +45,12 @@ Every figure below is from the `signoff run` that `.ci/run` made in a clean clon
 | function_tt, function, wrong OT readings | 0 | 0 | every corner | extracted |
 | settling, error of I from VALID to the OT read | at most 1% | 0.55% to 0.75% | slow | extracted |
 | valid_time, EN edge to VALID | at most 20 us | 12.9 us to 17.9 us | slow | extracted |
-| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 49.8% | fast | extracted |
+| quiet_until_valid, highest OT or VALID before VALID | at most 50% of VDD | 48.7% | fast | extracted |
 | idd_on, enabled supply current | at most 7 uA | 5.05 uA | tt | extracted |
 | idd_pd, power-down supply current | at most 300 nA | 49.0 nA | fast | extracted |
 | loop_stability, phase margin | at least 45 deg | 57.6 deg | fast | extracted |
 | startup, V(R_T1) against VT ln 8 | 90% to 110% | 101.2% to 104.7% | fast | extracted |
-| model_trip, model's rising trip against the transistors' swept and sampled trips | at most 2 C | 0.07 C to 0.64 C | fast | model; slow from `signoff sim` of commit 64cc758 |
+| model_trip, model's rising trip against the transistors' swept and sampled trips | at most 2 C | 0.07 C to 0.64 C | fast | model |
 | duty_current (stretch), average current at one reading per ms | at most 0.5 uA | 0.10 uA to 0.25 uA | fast | model |
 | seq_bench, failed checks of the sequencer bench | 0 | 0 | 1 MHz and 10 MHz | Icarus |
 | seq_reset, sequencer outputs unknown after reset | 0 | 0 | | Icarus |
@@ -65,18 +65,23 @@ The project's own rows:
 | sampled_rise, rising trip read from a wake against the swept one | at most 1 C | 0.05 C to 0.15 C | slow, fast | extracted |
 | sampled_fall, falling trip read from a wake against the swept one | at most 1 C | 0.05 C | every corner | extracted |
 | late_edges, OT edges after VALID + 1 us in the sampled bench's wakes | 0 | 0 | every corner | extracted |
+| rewake_quiet, highest OT or VALID from an EN edge 100 ns after a reading until VALID, OT_PREV high, 125 C | at most 50% of VDD | 45.8% to 49.3% | fast | extracted |
+| rewake_reading, wrong OT read 1 us after the first VALID edge of that reading | 0 | 0 | every corner | extracted |
+| rewake_quiet_low_supply, rewake_reading_low_supply, the same at tt and 1.08 V | at most 50% of VDD, 0 | 48.3%, 0 | tt, 1.08 V | extracted |
 | idd_pd_low, power-down supply current | at most 60 nA | 0.19 nA to 49.0 nA | fast | extracted |
-| ramp_quiet, highest OT or VALID before VALID in a 100 us supply ramp with EN high | at most 50% of VDD | 48.0% to 49.6% | tt | extracted |
+| ramp_quiet, highest OT or VALID before VALID in a 100 us supply ramp with EN high | at most 50% of VDD | 45.7% to 49.1% | slow | extracted |
 | ramp_settling, error of I from VALID to the read in that ramp | at most 1% | 0.28% to 0.92% | slow | extracted |
 | ripple and ripple_mismatch, peak-to-peak of V(R_T1) over the end of each trip-bench wake | at most 0.5% | below 0.0001% | every corner and sample | extracted |
 | self_heating_off, npn13G2 units simulated without selft=0 | 0 | 0 | tt | extracted netlist |
 | latchup_ties, metal1_wide_spacing, metal2to5_wide_spacing, topmetal2_wide_spacing | 0 | 0 | | layout |
 | model_valid_time, EN edge to VALID on the model | at most 20 us | 12.9 us to 17.9 us | slow | model |
+| model_defaults_valid_time, model_defaults_idd_on, model_defaults_idd_pd, the model as shipped against its fit at tt | at most 10% | 0% for each | tt | model |
+| model_defaults_trip, rising trip of the model as shipped against its fit at tt | at most 2 C | 0 C | tt | model |
 | system_readings, wrong readings of the synthesised sequencer as transistors with the macro, at 98 C, 106 C and 122 C | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
 | system_unknown, sequencer outputs at an unknown level at a falling clock edge | 0 | 0 in all 9 cases | every corner | extracted, with the sequencer as transistors |
 | system_read_time, last rise of VALID to the fall of EN that ends the reading | at least 1 us | 3.10 us to 3.96 us | slow, 98 C | extracted, with the sequencer as transistors |
 
-The range rows of the wake and sample benches (VALID time, quiet until VALID and settling at -40 C and 125 C, 1.08 V and 1.32 V) run outside CI by `make ranges`, and all were met in its run of commit 5998827 (worst VALID time 18.48 us at slow, 125 C, 1.08 V, against 20 us). The core's own configuration (`signoff/core.toml`) passed in the same CI run: DRC zero, LVS matched, and a phase margin of 57.6 deg to 75.4 deg on the extracted core, which measures 40,129 um2. The system run (`signoff/system.toml`) passed there as well.
+The range rows of the wake and sample benches (VALID time, quiet until VALID and settling at -40 C and 125 C, 1.08 V and 1.32 V) run outside CI by `make ranges`, and all were met in its run of commit cf08254 (worst VALID time 18.48 us at slow, 125 C, 1.08 V, against 20 us). The core's own configuration (`signoff/core.toml`) passed in the same CI run: DRC zero, LVS matched, and a phase margin of 57.6 deg to 75.4 deg on the extracted core, which measures 40,129 um2. The system run (`signoff/system.toml`) passed there as well.
 
 The pending list `signoff/pending` is empty. A reading from a wake now flips within 0.15 C of the swept trips: until VALID, sns is held at the switching point of the OT Schmitt trigger (review finding N8), and VALID waits for replica legs of the mirror and the op-amp input to have headroom, which meets `ramp_settling`. The design note on readings from a wake (`doc/readings.rst`) describes both. Its review (E1 to E8 in the design review) found cases that no row holds: a false VALID pulse in a 1 ms supply ramp at the slow corner, and supply dips and steps with EN high that are not caught, so the datasheet keeps EN low while the supply ramps and asks for a reading across a dip to be discarded.
 
