@@ -699,15 +699,15 @@ next EN edge drove VALID high within 8 ns, long before the PTAT current had
 started, and OT was read low 1 us later at 125 C. The rewake bench showed it
 at ss, 1.08 V, 125 C (VALID at 98.3% of VDD) and at tt, 1.08 V, 125 C (59.5%)
 in ``signoff sim signoff/drytrip.toml rewake --corner tt,slow,fast`` of
-commit 763415f. At 1.2 V and 1.32 V the residue stayed below the gate's
-threshold. The first stage of the VALID Schmitt trigger had no reset. EN low
+commit 763415f. At 1.2 V and 1.32 V no pulse crossed half the supply. The first stage of the VALID Schmitt trigger had no reset. EN low
 opened only its foot switch MF, and the valid comparator pulls the delay node
 to VDD, which turns the PMOS pair off as well, so the stage's output x
-floated and kept 0.42 V to 0.49 V after 100 ns at 125 C. The output gate
-(en AND x) then passed it on as soon as en rose. The reset of the delay
+floated and decayed only by leakage. The output gate (en AND x) then passed
+what was left on as soon as en rose. The reset of the delay
 capacitor added for review finding S1 did not reach the trigger after it,
-and the sample bench's second EN edge ran at 122 C with a first reading that
-ended before VALID at the slow corner, so it never saw x high.
+and the sample bench's second EN edge, at 122 C, follows a first reading in
+which VALID never rose at the slow corner (at most 0.16 mV in the CI run of
+cf08254), so it never saw x high.
 
 An NMOS (MR, gated by enb) now clamps x to VSS in power-down, the state that
 the delay node's reset gives it anyway, so the trigger starts every reading

@@ -15,11 +15,11 @@ tunnel about 9 nA/um2 at ff, 125 C.
 The long foot MF sets the pull-down
 strength. It is off in power-down.} 330 170 0 0 0.2 0.2 {}
 T {MR clamps x in power-down: left
-floating, x kept most of VDD through
-a 100 ns EN-low at 125 C, and the
-next EN edge passed it to the output.
-Minimum size, because its gate sits
-high in power-down.} 1540 100 0 0 0.2 0.2 {}
+floating, x kept enough charge
+through a 100 ns EN-low at 125 C
+for the next EN edge to pass it to
+the output. Minimum size, because
+its gate sits high in power-down.} 1540 100 0 0 0.2 0.2 {}
 T {weak feedback,
 hysteresis 11 to 19% of
 VDD} 560 -260 0 0 0.2 0.2 {}
