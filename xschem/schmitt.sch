@@ -14,8 +14,8 @@ gates sit high in power-down and
 tunnel about 9 nA/um2 at ff, 125 C.
 The long foot MF sets the pull-down
 strength. It is off in power-down.} 330 170 0 0 0.2 0.2 {}
-T {MR clamps x in power-down: left
-floating, x kept enough charge
+T {MR clamps x in power-down. A
+floating x holds enough charge
 through a 100 ns EN-low at 125 C
 for the next EN edge to pass it to
 the output. Minimum size, because

@@ -235,14 +235,14 @@ proc model::default_errors {fitted shipped} {
             }
         }
         set fit [dict get $fitted $figure]
-        set error [expr {abs([dict get $shipped $figure] - $fit)}]
+        set distance [expr {abs([dict get $shipped $figure] - $fit)}]
         if {$name ne "rise_c"} {
             if {$fit <= 0} {
                 return -code error "the fitted $figure is not positive: $fit"
             }
-            set error [expr {$error / $fit * 100.0}]
+            set distance [expr {$distance / $fit * 100.0}]
         }
-        dict set errors $name $error
+        dict set errors $name $distance
     }
     return $errors
 }
